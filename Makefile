@@ -1,0 +1,42 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+SIGNOFF_CONFIGS := signoff/primitives.toml
+
+SWITCHES := fr_pswitch_vl fr_pswitch_vm fr_pswitch_vh
+CELLS := $(SWITCHES)
+LAYOUTS := $(CELLS:%=build/layout/%.gds)
+GENERATORS := layout/build.tcl layout/draw.tcl layout/ring.tcl layout/pswitch.tcl layout/instances.tcl
+
+.PHONY: all layout analysis test unit signoff clean
+
+all: layout netlists analysis
+
+layout: $(LAYOUTS)
+
+# each cell is drawn by its own magic run; the log stays in build/layout
+build/layout/%.gds: $(GENERATORS)
+	@mkdir -p build/layout
+	FR_CELL=$* FR_OUT=build/layout $(MAGIC) layout/build.tcl > build/layout/$*.log 2>&1 \
+		|| { tail -20 build/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "layout: $@ was not written"; exit 1; }
+
+include xschem/netlist.mk
+
+analysis: analysis/switch.txt
+
+analysis/switch.txt: analysis/switch.tcl signoff/primitives.limits.toml layout/instances.tcl
+	tclsh analysis/switch.tcl
+
+test: all
+	tclsh tests/check.tcl $(SIGNOFF_CONFIGS)
+
+unit:
+	tclsh tests/all.tcl
+
+signoff: all
+	for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
+
+clean:
+	rm -rf build

@@ -1,0 +1,54 @@
+# magic -dnull -noconsole -rcfile <kit magicrc> layout/build.tcl
+# draws the cell named by FR_CELL from layout/instances.tcl into FR_OUT
+# (default build/layout), as .mag files and one GDS
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here pswitch.tcl]
+
+namespace eval build {}
+
+proc build::fail {message} {
+    puts stderr "layout: $message"
+    exit 1
+}
+
+# FR_INSTANCES may name another table of instances, for trial sizes
+set table [expr {[info exists env(FR_INSTANCES)] ? $env(FR_INSTANCES) : [file join $here instances.tcl]}]
+if {[catch {source $table} message]} {
+    build::fail "can't read $table: $message"
+}
+
+if {![info exists env(FR_CELL)] || $env(FR_CELL) eq ""} {
+    build::fail "FR_CELL names no cell"
+}
+set cell $env(FR_CELL)
+set out [expr {[info exists env(FR_OUT)] ? $env(FR_OUT) : "build/layout"}]
+if {![info exists instance($cell)]} {
+    build::fail "$cell is not an instance of layout/instances.tcl"
+}
+file mkdir $out
+set out [file normalize $out]
+
+units internal
+snap internal
+drc off
+set size $instance($cell)
+if {[catch {
+    switch -glob -- $cell {
+        fr_pswitch_* {
+            pswitch::draw $cell [dict get $size segments] [dict get $size fingers] \
+                [dict get $size finger_um] [dict get $size length_um]
+        }
+        default {error "no generator draws $cell"}
+    }
+} message]} {
+    build::fail "$cell: $message"
+}
+
+load $cell
+catch {cellname delete (UNNAMED)}
+cd $out
+writeall force
+gds write $cell.gds
+puts "layout: wrote $out/$cell.gds"
+quit -noprompt

@@ -1,0 +1,64 @@
+# guard rings: a closed tap loop with its contact row, local interconnect and metal1
+# the ring is its own cell so that a ring check can find it by name
+
+source [file join [file dirname [info script]] draw.tcl]
+
+namespace eval ring {
+    variable tap_um 0.41
+    variable cut_um 0.17
+    variable metal_um 0.29
+}
+
+# kind is ptap (p+ tap to the substrate) or ntap (n+ tap in an n-well);
+# x1 y1 x2 y2 is the clear area inside the ring
+proc ring::draw {cell kind x1 y1 x2 y2} {
+    variable tap_um
+    variable cut_um
+    variable metal_um
+
+    switch -- $kind {
+        ptap {set diffusion psubdiff; set contact psubdiffcont}
+        ntap {set diffusion nsubdiff; set contact nsubdiffcont}
+        default {error "ring kind $kind is neither ptap nor ntap"}
+    }
+
+    draw::start $cell
+    set outer_x1 [expr {$x1 - $tap_um}]
+    set outer_y1 [expr {$y1 - $tap_um}]
+    set outer_x2 [expr {$x2 + $tap_um}]
+    set outer_y2 [expr {$y2 + $tap_um}]
+    set inset [expr {($tap_um - $cut_um) / 2.0}]
+    set metal_inset [expr {($tap_um - $metal_um) / 2.0}]
+
+    # four sides; each side is drawn to the outer corner so that the loop closes
+    set sides [list \
+        [list $outer_x1 $outer_y1 $outer_x2 $y1] \
+        [list $outer_x1 $y2 $outer_x2 $outer_y2] \
+        [list $outer_x1 $outer_y1 $x1 $outer_y2] \
+        [list $x2 $outer_y1 $outer_x2 $outer_y2]]
+    foreach side $sides {
+        lassign $side sx1 sy1 sx2 sy2
+        draw::rect $diffusion $sx1 $sy1 $sx2 $sy2
+        draw::rect locali [expr {$sx1 + $inset}] [expr {$sy1 + $inset}] [expr {$sx2 - $inset}] [expr {$sy2 - $inset}]
+        draw::rect metal1 [expr {$sx1 + $metal_inset}] [expr {$sy1 + $metal_inset}] [expr {$sx2 - $metal_inset}] [expr {$sy2 - $metal_inset}]
+    }
+    # contact rows stop short of the corners, where local interconnect must
+    # overlap the last contact along the row
+    set stop [expr {$tap_um + 0.1}]
+    set rows [list \
+        [list [expr {$outer_x1 + $stop}] [expr {$outer_y1 + $inset}] [expr {$outer_x2 - $stop}] [expr {$y1 - $inset}]] \
+        [list [expr {$outer_x1 + $stop}] [expr {$y2 + $inset}] [expr {$outer_x2 - $stop}] [expr {$outer_y2 - $inset}]] \
+        [list [expr {$outer_x1 + $inset}] [expr {$outer_y1 + $stop}] [expr {$x1 - $inset}] [expr {$outer_y2 - $stop}]] \
+        [list [expr {$x2 + $inset}] [expr {$outer_y1 + $stop}] [expr {$outer_x2 - $inset}] [expr {$outer_y2 - $stop}]]]
+    foreach row $rows {
+        draw::rect $contact {*}$row
+        draw::rect viali {*}$row
+    }
+    if {$kind eq "ntap"} {
+        foreach side $sides {
+            lassign $side sx1 sy1 sx2 sy2
+            draw::rect nwell [expr {$sx1 - 0.18}] [expr {$sy1 - 0.18}] [expr {$sx2 + 0.18}] [expr {$sy2 + 0.18}]
+        }
+    }
+    return [list $outer_x1 $outer_y1 $outer_x2 $outer_y2]
+}

@@ -1,0 +1,68 @@
+# tclsh tests/check.tcl CONFIG ...
+# the project's own tests, then signoff on each configuration, then the open
+# items; the last line counts every step as one test, unit tests one by one
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+
+set passed 0
+set failed 0
+
+proc step {name ok} {
+    global passed failed
+    if {$ok} {
+        incr passed
+        puts "check: $name passed"
+    } else {
+        incr failed
+        puts "check: $name FAILED"
+    }
+}
+
+# run a command with its output shown as it comes, and return its exit code
+# and its last line
+proc run {args} {
+    set channel [open |[list {*}$args 2>@1] r]
+    set last ""
+    while {[gets $channel line] >= 0} {
+        puts $line
+        if {[string trim $line] ne ""} {
+            set last $line
+        }
+    }
+    set code 0
+    if {[catch {close $channel} message options]} {
+        set status [lindex [dict get $options -errorcode] 0]
+        set code [expr {$status eq "CHILDSTATUS" ? [lindex [dict get $options -errorcode] 2] : 1}]
+    }
+    return [list $code $last]
+}
+
+# unit tests
+lassign [run tclsh tests/all.tcl] code last
+if {[regexp {^(\d+) passed, (\d+) failed} $last -> unit_passed unit_failed]} {
+    incr passed $unit_passed
+    incr failed $unit_failed
+    if {$code != 0 && $unit_failed == 0} {
+        step "unit tests (exit code $code)" 0
+    }
+} else {
+    step "unit tests (no count line)" 0
+}
+
+# generated reports are committed and must be what their generators write
+lassign [run git status --porcelain -- analysis/switch.txt] code last
+step "analysis/switch.txt as committed" [expr {$code == 0 && $last eq ""}]
+
+foreach config $argv {
+    lassign [run signoff run $config] code last
+    step "signoff run $config ($last)" [expr {$code == 0 && $last in {"SIGNOFF PASS" "SIGNOFF OPEN"}}]
+}
+
+puts "\nopen items (signoff/pending):"
+set channel [open signoff/pending]
+puts [read $channel]
+close $channel
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

@@ -1,0 +1,47 @@
+XSCHEM ?= xschem
+XSCHEM_RC := xschem/xschemrc
+XSCHEM_BUILD := build/xschem
+
+XSCHEM_CELLS := fr_pswitch_vl fr_pswitch_vm fr_pswitch_vh
+XSCHEM_BENCHES := tb_pswitch tb_pswitch_vm tb_pswitch_vh
+
+XSCHEM_CELL_NETLISTS := $(XSCHEM_CELLS:%=$(XSCHEM_BUILD)/%.spice)
+XSCHEM_BENCH_NETLISTS := $(XSCHEM_BENCHES:%=$(XSCHEM_BUILD)/%.spice)
+XSCHEM_NETLISTS := $(XSCHEM_CELL_NETLISTS) $(XSCHEM_BENCH_NETLISTS)
+XSCHEM_SYMBOLS := $(wildcard xschem/*.sym)
+
+# cells are written as a .subckt with the symbol's port order
+XSCHEM_CELL_TCL := set undo_type memory; set top_is_subckt 1
+
+# benches stop at the project's own cells, because the sign-off tool supplies them
+XSCHEM_BENCH_TCL := set undo_type memory; set xschem_libs {{/fr_[^/]*$$}}
+
+# each run gets its own folder and a HOME with an empty .xschem, because xschem
+# quits without a netlist when it has to create that folder itself
+# xschem exits 0 on a missing symbol or a broken rc, so the log and the netlist
+# are searched, and the last line must be there
+define xschem_netlist
+	@rm -rf $(XSCHEM_BUILD)/.work/$*
+	@mkdir -p $(XSCHEM_BUILD)/.work/$*/home/.xschem
+	@HOME=$(abspath $(XSCHEM_BUILD)/.work/$*/home) $(XSCHEM) --rcfile $(XSCHEM_RC) \
+	  --tcl '$(1)' -n -s -q -x -r -o $(XSCHEM_BUILD)/.work/$* -N $*.spice $< \
+	  </dev/null >$(XSCHEM_BUILD)/.work/$*/xschem.log 2>&1 \
+	  || { cat $(XSCHEM_BUILD)/.work/$*/xschem.log; echo "$@: xschem failed"; exit 1; }
+	@if grep -q -e 'not found' -e 'error' $(XSCHEM_BUILD)/.work/$*/xschem.log \
+	  || grep -q 'IS MISSING' $(XSCHEM_BUILD)/.work/$*/$*.spice \
+	  || [ "$$(tail -n 1 $(XSCHEM_BUILD)/.work/$*/$*.spice)" != "$(2)" ]; then \
+	  cat $(XSCHEM_BUILD)/.work/$*/xschem.log; echo "$@: bad netlist"; exit 1; fi
+	@sed -e 's|$(CURDIR)/||g' $(XSCHEM_BUILD)/.work/$*/$*.spice >$@.tmp
+	@mv $@.tmp $@
+	@rm -rf $(XSCHEM_BUILD)/.work/$*
+	@echo "netlisted $@"
+endef
+
+$(XSCHEM_CELL_NETLISTS): $(XSCHEM_BUILD)/%.spice: xschem/%.sch $(XSCHEM_SYMBOLS) $(XSCHEM_RC)
+	$(call xschem_netlist,$(XSCHEM_CELL_TCL),.ends)
+
+$(XSCHEM_BENCH_NETLISTS): $(XSCHEM_BUILD)/%.spice: xschem/%.sch $(XSCHEM_SYMBOLS) $(XSCHEM_RC)
+	$(call xschem_netlist,$(XSCHEM_BENCH_TCL),.end)
+
+.PHONY: netlists
+netlists: $(XSCHEM_NETLISTS)

@@ -1,0 +1,52 @@
+# fallback-rails
+
+fallback-rails is a library of SKY130 layout primitives drawn by Magic Tcl
+generators, and fr_selector, a capless LDO-assisted selector that moves one
+digital island (VCORE, 10 mA, 100 pF) between rails of 1.2, 1.5 and 1.8 V
+while the island keeps running. The design and its budgets are described in
+doc/, and the locked specification is in signoff/*.limits.toml.
+
+## Commands
+
+    make          # every layout, netlist, view and report into build/
+    make test     # the project's tests, then signoff on every configuration
+
+Both commands do all set-up on a fresh machine of the project's kind.
+`make test` prints the open items of signoff/pending and ends with a line
+`N passed, N failed`. CI runs `bash .ci/run`, which installs what is missing
+and calls `make test`.
+
+## Tools
+
+| Tool | Use |
+| --- | --- |
+| Magic 8.3 | layout generators (batch mode), extraction |
+| xschem 3.4 | schematics, symbols and testbenches, netlisted to SPICE |
+| ngspice 45 | sizing runs and benches |
+| signoff | the project's sign-off: DRC, LVS, extraction and the specification's rows over corners |
+| sky130A | process kit under PDK_ROOT (default /opt/pdk) |
+
+signoff judges what the project builds and builds nothing itself. Its last
+line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+means that every failing item stands in signoff/pending with its reason, and
+no release is cut while that list holds a row.
+
+## Layout
+
+| Folder | Contents |
+| --- | --- |
+| analysis/ | sizing scripts (Tcl) and the reports they write |
+| layout/ | Magic Tcl generators, one file a primitive, and the table of reference instances |
+| xschem/ | schematics, symbols and testbenches, with the project's xschemrc |
+| signoff/ | sign-off configurations, copies of the locked files, and the open items |
+| tests/ | the project's tests; cases/ holds own inputs, faults/ the planted faults |
+| doc/ | design notes, the design review table and reports |
+
+## Primitives
+
+| Cell | Drawn by | Contents |
+| --- | --- | --- |
+| fr_pswitch_vl, fr_pswitch_vm, fr_pswitch_vh | layout/pswitch.tcl | segmented pfet_01v8 switch from a rail to VCORE, with gate bus, metal3 and metal4 straps, a per-segment n-tap strip and a p-tap guard ring |
+
+The arrays are sized by analysis/switch.tcl, whose report is
+analysis/switch.txt.
