@@ -54,10 +54,11 @@ of that part's row in signoff/pending.
        corner moves them together. With VL 5 % low and VH 5 % high at ss and
        -40 C, the n-well of the VL switch sits 0.75 V above its source, not
        0.57 V. A 9.7 mm array then misses its 4.5 ohm budget.
-     - analysis/switch.tcl gives 51.9 kohm um for a single pfet_01v8 at
-       that state against 40.6 at the ss_cold corner. The review's estimate
-       of 63 kohm um was high, but a 9.7 mm array still needs 5.35 ohm of
-       channel against 4.2 ohm.
+     - analysis/switch.tcl gives 49.5 kohm um for a single pfet_01v8 at
+       that state against 38.9 at the ss_cold corner, both with 42 mV across
+       the channel (analysis/switch.txt). The review's estimate of 63 kohm um
+       was high, but a 9.7 mm array still has 5.1 ohm of channel against its
+       4.2 ohm budget.
      - Fixed.
      - The arrays are sized at their worst corner and at the split-rail
        state, which makes the VL array 12.8 mm and the VM array 1.68 mm.

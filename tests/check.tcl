@@ -2,6 +2,16 @@
 # the project's own tests, then signoff on each configuration, then the open
 # items; the last line counts every step as one test, unit tests one by one
 
+# a run passes on exit code 0 and a verdict of PASS, or OPEN with every
+# failing item on the pending list; PARTIAL, FAIL, ERROR or no verdict fail
+proc verdict_ok {code last} {
+    return [expr {$code == 0 && [regexp {^SIGNOFF (PASS|OPEN)\M} $last]}]
+}
+
+if {[info exists ::check_library]} {
+    return
+}
+
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 
@@ -56,7 +66,7 @@ step "analysis/switch.txt as committed" [expr {$code == 0 && $last eq ""}]
 
 foreach config $argv {
     lassign [run signoff run $config] code last
-    step "signoff run $config ($last)" [expr {$code == 0 && $last in {"SIGNOFF PASS" "SIGNOFF OPEN"}}]
+    step "signoff run $config ($last)" [verdict_ok $code $last]
 }
 
 puts "\nopen items (signoff/pending):"

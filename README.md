@@ -3,8 +3,9 @@
 fallback-rails is a library of SKY130 layout primitives drawn by Magic Tcl
 generators, and fr_selector, a capless LDO-assisted selector that moves one
 digital island (VCORE, 10 mA, 100 pF) between rails of 1.2, 1.5 and 1.8 V
-while the island keeps running. The design and its budgets are described in
-doc/, and the locked specification is in signoff/*.limits.toml.
+while the island keeps running. The locked specification is in
+signoff/*.limits.toml, and doc/ holds the datasheets of the finished cells and
+the design review table.
 
 ## Commands
 
@@ -49,4 +50,4 @@ no release is cut while that list holds a row.
 | fr_pswitch_vl, fr_pswitch_vm, fr_pswitch_vh | layout/pswitch.tcl | segmented pfet_01v8 switch from a rail to VCORE, with gate bus, metal3 and metal4 straps, a per-segment n-tap strip and a p-tap guard ring |
 
 The arrays are sized by analysis/switch.tcl, whose report is
-analysis/switch.txt.
+analysis/switch.txt; doc/pswitch.md gives their extracted on-resistance.
