@@ -79,6 +79,18 @@ add 0.062 ohm, so 0.808 ohm before straps. The extracted 0.943 ohm leaves
 0.135 ohm for the straps and for the difference between the 42 mV of the
 sizing and the 9 mV that the channel sees at tt. The strap budget is 0.3 ohm.
 
+The sizing model, (product + contact product) / W + 0.3 ohm, can be set
+against the same run at each array's worst case:
+
+| Cell | Worst case | analysis/switch.txt | Extracted |
+| --- | --- | --- | --- |
+| fr_pswitch_vl | ss_cold, split | 4.23 ohm | 3.82 ohm |
+| fr_pswitch_vm | ss_cold, split | 4.97 ohm | 4.91 ohm |
+| fr_pswitch_vh | ss_hot | 5.71 ohm | 5.82 ohm |
+
+The model reads high on VL, whose channel sees 38 mV at 10 mA against the
+42 mV of the sizing, and whose straps take less than the 0.3 ohm allowed.
+
 ## Faults
 
 | Fault | Patch | Caught by |
