@@ -1,6 +1,5 @@
-# magic -dnull -noconsole -rcfile <kit magicrc> layout/build.tcl
-# draws the cell named by FR_CELL from layout/instances.tcl into FR_OUT
-# (default build/layout), as .mag files and one GDS
+# magic -dnull -noconsole -rcfile <kit magicrc> layout/build.tcl, with FR_CELL
+# naming an instance of layout/instances.tcl and FR_OUT the output folder
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here pswitch.tcl]
@@ -12,8 +11,7 @@ proc build::fail {message} {
     exit 1
 }
 
-# FR_INSTANCES may name another table of instances, for trial sizes
-set table [expr {[info exists env(FR_INSTANCES)] ? $env(FR_INSTANCES) : [file join $here instances.tcl]}]
+set table [file join $here instances.tcl]
 if {[catch {source $table} message]} {
     build::fail "can't read $table: $message"
 }

@@ -1,12 +1,4 @@
-# fr_pswitch: segmented pfet_01v8 power switch from a rail (VRAIL) to the island (VCORE)
-#
-# a segment is one row of vertical fingers; sources and drains alternate on the
-# contact columns, so both end columns are sources.  metal2 runs along each row
-# in two stripes, drains in the lower half and sources in the upper half.
-# metal3 stripes, each doubled by metal4, cross every row and alternate between
-# source and drain; they end in the VRAIL bus below the array and the VCORE bus
-# above it.  each row has its own n-tap strip below its fingers and its own
-# gate strap above them.
+# fr_pswitch: segmented pfet_01v8 switch from a rail (VRAIL) to the island (VCORE)
 
 source [file join [file dirname [info script]] ring.tcl]
 

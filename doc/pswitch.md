@@ -45,7 +45,8 @@ licon on p+ diffusion. Its report is analysis/switch.txt.
 On-resistance is measured pin to pin after extraction with parasitics "rc",
 at 10 mA with the gate at VSS, by the benches pswitch, pswitch_vm and
 pswitch_vh (xschem/tb_pswitch*.sch). The figures below are from
-`signoff run signoff/primitives.toml` on commit 8a8b7f1.
+`signoff run signoff/primitives.toml` in `bash .ci/run` on a clean clone of
+commit c5ce866.
 
 | Corner | VL, well on VH | VM, well on VH | VH, well on VH |
 | --- | --- | --- | --- |
