@@ -57,8 +57,8 @@ of that part's row in signoff/pending.
      - analysis/switch.tcl gives 49.5 kohm um for a single pfet_01v8 at
        that state against 38.9 at the ss_cold corner, both with 42 mV across
        the channel (analysis/switch.txt). The review's estimate of 63 kohm um
-       was high, but a 9.7 mm array still has 5.1 ohm of channel against its
-       4.2 ohm budget.
+       was high, but a 9.7 mm array still has 49.5 kohm um over 9.7 mm, 5.1 ohm
+       of channel, against its 4.2 ohm budget.
      - Fixed.
      - The arrays are sized at their worst corner and at the split-rail
        state, which makes the VL array 12.8 mm and the VM array 1.68 mm.

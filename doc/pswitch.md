@@ -78,7 +78,8 @@ At tt the single-device product of 9.55 kohm um (analysis/switch.txt, 42 mV
 across the channel) gives 0.746 ohm of channel for 12.8 mm, and the contacts
 add 0.062 ohm, so 0.808 ohm before straps. The extracted 0.943 ohm leaves
 0.135 ohm for the straps and for the difference between the 42 mV of the
-sizing and the 9 mV that the channel sees at tt. The strap budget is 0.3 ohm.
+sizing and the 9.4 mV (0.943 ohm times 10 mA) across the pins at tt in that
+run. The strap budget is 0.3 ohm.
 
 The sizing model, (product + contact product) / W + 0.3 ohm, can be set
 against the same run at each array's worst case:
@@ -89,8 +90,9 @@ against the same run at each array's worst case:
 | fr_pswitch_vm | ss_cold, split | 4.97 ohm | 4.91 ohm |
 | fr_pswitch_vh | ss_hot | 5.71 ohm | 5.82 ohm |
 
-The model reads high on VL, whose channel sees 38 mV at 10 mA against the
-42 mV of the sizing, and whose straps take less than the 0.3 ohm allowed.
+The model reads high on VL, whose pins see 38 mV (3.82 ohm times 10 mA) in
+that run against the 42 mV that the sizing puts across the channel alone, and
+whose straps take less than the 0.3 ohm allowed.
 
 ## Faults
 
