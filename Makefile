@@ -24,10 +24,15 @@ build/layout/%.gds: $(GENERATORS)
 
 include xschem/netlist.mk
 
-analysis: analysis/switch.txt
+analysis: analysis/switch.txt doc/analysis.md
 
 analysis/switch.txt: analysis/switch.tcl signoff/primitives.limits.toml layout/instances.tcl
 	tclsh analysis/switch.tcl
+
+doc/analysis.md: analysis/lavs.tcl analysis/limits.tcl analysis/switch.tcl $(wildcard analysis/lavs/*.sp) \
+		signoff/selector.limits.toml signoff/primitives.limits.toml layout/instances.tcl layout/pswitch.tcl
+	@mkdir -p build/analysis
+	tclsh analysis/lavs.tcl > build/analysis/lavs.log
 
 test: all
 	tclsh tests/check.tcl $(SIGNOFF_CONFIGS)

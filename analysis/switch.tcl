@@ -524,10 +524,6 @@ proc pswitch::write_file {path text} {
 # ngspice runs
 
 proc pswitch::run_corners {corners folder {jobs 4}} {
-    variable pool
-    if {[auto_execok ngspice] eq ""} {
-        error "ngspice is not on PATH"
-    }
     if {![info exists ::env(PDK_ROOT)]} {
         error "PDK_ROOT is not set"
     }
@@ -535,39 +531,21 @@ proc pswitch::run_corners {corners folder {jobs 4}} {
     if {![file isfile $library]} {
         error "$library: no such file"
     }
-    if {![regexp {^[1-9][0-9]*$} $jobs]} {
-        error "jobs must be a positive integer, not \"$jobs\""
-    }
 
-    array unset pool
-    set pool(queue) {}
-    set pool(running) 0
-    set pool(jobs) $jobs
     set runs {}
     foreach corner $corners {
         set name [dict get $corner name]
         set directory [file normalize [file join $folder $name]]
         file mkdir $directory
-        write_file [file join $directory .spiceinit] "set num_threads=1\nset ngbehavior=hsa\n"
         write_file [file join $directory deck.spice] [deck $corner $library]
-        file delete [file join $directory ngspice.log]
-        lappend pool(queue) $name $directory
         dict set runs $name $directory
     }
-    set pool(left) [dict size $runs]
-
-    launch
-    while {$pool(left) > 0} {
-        vwait [namespace current]::pool(left)
-    }
+    set logs [run_decks $runs $jobs]
 
     set products {}
     set failures {}
-    dict for {name directory} $runs {
-        set log [file join $directory ngspice.log]
-        if {$pool(status,$name) ne "ok"} {
-            lappend failures "corner $name: $pool(status,$name) ($log)"
-        } elseif {[catch {read_log $log [names]} values]} {
+    dict for {name log} $logs {
+        if {[catch {read_log $log [names]} values]} {
             lappend failures "corner $name: $values"
         } else {
             dict set products $name $values
@@ -577,6 +555,48 @@ proc pswitch::run_corners {corners folder {jobs 4}} {
         error [join $failures \n]
     }
     return $products
+}
+
+# Runs deck.spice in each folder, a few at a time, and returns the log of
+# each run. A run that cannot start or exits non-zero fails the whole call.
+proc pswitch::run_decks {runs {jobs 4}} {
+    variable pool
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not on PATH"
+    }
+    if {![regexp {^[1-9][0-9]*$} $jobs]} {
+        error "jobs must be a positive integer, not \"$jobs\""
+    }
+
+    array unset pool
+    set pool(queue) {}
+    set pool(running) 0
+    set pool(jobs) $jobs
+    dict for {name directory} $runs {
+        write_file [file join $directory .spiceinit] "set num_threads=1\nset ngbehavior=hsa\n"
+        file delete [file join $directory ngspice.log]
+        lappend pool(queue) $name $directory
+    }
+    set pool(left) [dict size $runs]
+
+    launch
+    while {$pool(left) > 0} {
+        vwait [namespace current]::pool(left)
+    }
+
+    set logs {}
+    set failures {}
+    dict for {name directory} $runs {
+        set log [file join $directory ngspice.log]
+        if {$pool(status,$name) ne "ok"} {
+            lappend failures "$name: $pool(status,$name) ($log)"
+        }
+        dict set logs $name $log
+    }
+    if {[llength $failures]} {
+        error [join $failures \n]
+    }
+    return $logs
 }
 
 proc pswitch::launch {} {

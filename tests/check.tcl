@@ -61,8 +61,10 @@ if {[regexp {^(\d+) passed, (\d+) failed} $last -> unit_passed unit_failed]} {
 }
 
 # generated reports are committed and must be what their generators write
-lassign [run git status --porcelain -- analysis/switch.txt] code last
-step "analysis/switch.txt as committed" [expr {$code == 0 && $last eq ""}]
+foreach report {analysis/switch.txt doc/analysis.md} {
+    lassign [run git status --porcelain -- $report] code last
+    step "$report as committed" [expr {$code == 0 && $last eq ""}]
+}
 
 foreach config $argv {
     lassign [run signoff run $config] code last

@@ -1,0 +1,1333 @@
+#!/usr/bin/env tclsh
+
+set folder [file dirname [file normalize [info script]]]
+source [file join $folder limits.tcl]
+source [file join $folder switch.tcl]
+
+namespace eval lavs {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable decks [file join $root analysis lavs]
+
+    # the island and the move
+    variable island_f 100e-12
+    variable load_a 0.01
+    variable slope_s_per_v 500e-9
+    variable nominal {vl 1.2 vm 1.5 vh 1.8}
+    variable tolerance 0.05
+
+    # Quelen and others, ESSCIRC 2018, sections II.A, II.C and III
+    variable paper {
+        power_w 300e-6 transition_s 100e-9 hold_w 32e-6
+        load_f 400e-12 discharge_s 100e-9 high_v 1.0 low_v 0.5
+    }
+
+    # device decks
+    variable device_width_um 10
+    variable resistor_width_um 5.73
+    variable resistor_length_um 20
+    variable mim_side_um 10
+    variable pair {current 20e-6 finger_um 1 length_um 0.5}
+
+    # ramp
+    variable cramp_units 8
+    variable cramp_sections 2
+    variable trim_bits 4
+    variable trim_margin 0.02
+    variable ramp_window_v {0.4 1.0}
+    variable slope_allowances {rails 0.01 tracking 0.02}
+
+    # pull-down path
+    variable bleed_min_a 2e-3
+    variable bleed_vcore_v 1.14
+    variable pulldown_sections 2
+    variable switch_share 0.1
+    variable bleed_margin 0.1
+
+    # LDO
+    variable crossover_min_hz 80e6
+    variable crossover_margin 0.1
+    variable zero_ratio 5
+    variable gate_pole_ratio 2
+    variable pi_gm_s 1e-3
+    variable buffer_gm_per_a 10
+    variable ssf_bias_a 20e-6
+    variable stage_bias_a 40e-6
+
+    # comparator
+    variable threshold_bias_a 5e-6
+    variable thresholds_v {vth 0.012 down 0.015 delta 0.130}
+    variable comparator_delay_s 1.5e-9
+    variable sequencer_delay_s 0.5e-9
+    variable offset_3sigma_v 0.005
+    variable overshoot_v 0.002
+    variable pair_overdrive_v 0.150
+    variable comparator_bias_a 60e-6
+
+    # hold-mode budget at ff_hot
+    variable ptat_a 1e-6
+    variable logic_gates 80
+    variable logic_nfet_um 0.42
+    variable logic_pfet_um 0.84
+
+    # n-well filter of the switch arrays, and the gate drivers' last stages
+    # in um (the VL pull-down is sized from its resistance)
+    variable well_filter {ohm 20e3 farad 10e-12 drop_v 0.010 pole_hz 1e6}
+    variable vl_pulldown_ohm 30
+    variable driver_um {vl_pfet 20 vm_nfet 10 vm_pfet 10 vh_nfet 10 vh_pfet 10}
+
+    # drawn areas of the switch arrays in um2, from signoff's figures in
+    # doc/pswitch.md, and their finger width from layout/instances.tcl
+    variable array_area_um2 {vl 8520 vm 1479 vh 879}
+    variable array_finger_um 5.0
+
+}
+
+# model cards
+
+# The kit pairs its passive corners with typical transistors only, so the
+# process section is read and its passive files are swapped, as signoff does.
+proc lavs::models {process res cap} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set text [pswitch::read_text $library]
+    set lines {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {[regexp "^\\.lib\\s+(\\S+)\\s*$" $line -> name] && $name eq $process} {
+            set inside 1
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {[string match .endl* $line]} {
+            break
+        }
+        if {[regexp {^\.include\s+(\S+)} $line -> path]} {
+            lappend lines ".include [file join [file dirname $library] $path]"
+        } elseif {[string match .* $line]} {
+            lappend lines $line
+        }
+    }
+    if {!$inside || ![llength $lines]} {
+        error "$library: no section $process"
+    }
+    set text [join $lines \n]
+    if {$res ne "typical"} {
+        if {[string first res_nom $text] < 0} {
+            error "$library: section $process names no passive corner to replace"
+        }
+        set text [string map [list res_nom res_$res cap_nom cap_$cap \
+            res_typical__cap_typical res_${res}__cap_$cap] $text]
+    }
+    return $text
+}
+
+proc lavs::header {corner parameters} {
+    set lines [list [models [dict get $corner process] [dict get $corner res] [dict get $corner cap]]]
+    lappend lines ".temp [dict get $corner temp]"
+    set values [list vdd [dict get $corner vdd] vl [dict get $corner vl] vm [dict get $corner vm]]
+    foreach {name value} [concat $values $parameters] {
+        lappend lines ".param $name=$value"
+    }
+    return "[join $lines \n]\n"
+}
+
+# Each run is {name corner deck parameters}; the result holds the printed
+# figures of each run by name.
+proc lavs::simulate {folder runs names jobs} {
+    variable decks
+    set directories {}
+    foreach run $runs {
+        lassign $run name corner deck parameters
+        set directory [file normalize [file join $folder $name]]
+        file delete -force $directory
+        file mkdir $directory
+        pswitch::write_file [file join $directory header.spice] [header $corner $parameters]
+        file copy [file join $decks $deck] [file join $directory deck.spice]
+        dict set directories $name $directory
+    }
+    set logs [pswitch::run_decks $directories $jobs]
+    set results {}
+    dict for {name log} $logs {
+        dict set results $name [pswitch::read_log $log $names]
+    }
+    return $results
+}
+
+# judging
+
+# A row's verdict on a value: pass or miss, and the margin to the nearer
+# limit in the row's unit, positive inside.
+proc lavs::judge {value row} {
+    set margins {}
+    if {[dict exists $row min]} {
+        lappend margins [expr {$value - [dict get $row min]}]
+    }
+    if {[dict exists $row max]} {
+        lappend margins [expr {[dict get $row max] - $value}]
+    }
+    if {![llength $margins]} {
+        error "row [dict get $row name] has no limit"
+    }
+    set margin [tcl::mathfunc::min {*}$margins]
+    return [list [expr {$margin >= 0 ? "pass" : "miss"}] $margin]
+}
+
+# the record with the largest (max) or smallest (min) value of key
+proc lavs::worst {records key sense} {
+    if {![llength $records]} {
+        error "no records to choose from"
+    }
+    if {$sense ni {max min}} {
+        error "sense must be max or min, not $sense"
+    }
+    set result [lindex $records 0]
+    foreach record [lrange $records 1 end] {
+        set value [dict get $record $key]
+        set best [dict get $result $key]
+        if {($sense eq "max" && $value > $best) || ($sense eq "min" && $value < $best)} {
+            set result $record
+        }
+    }
+    return $result
+}
+
+# reference design
+
+proc lavs::paper_energy {power_w time_s} {
+    return [expr {$power_w * $time_s}]
+}
+
+# Constant current: the pull-down must still sink C dV/dt at the lowest
+# voltage. Time constant: an RC discharge from high to low in the given time.
+proc lavs::pulldown_constant_current {load_f high_v low_v time_s} {
+    if {$high_v <= $low_v || $low_v <= 0} {
+        error "the discharge must fall to a positive lower voltage"
+    }
+    set current [expr {$load_f * ($high_v - $low_v) / $time_s}]
+    return [expr {$low_v / $current}]
+}
+
+proc lavs::pulldown_time_constant {load_f high_v low_v time_s} {
+    if {$high_v <= $low_v || $low_v <= 0} {
+        error "the discharge must fall to a positive lower voltage"
+    }
+    return [expr {$time_s / ($load_f * log($high_v / $low_v))}]
+}
+
+# ramp
+
+# The DAC spans the passive spread with margin at each end; the code is the
+# nearest step to the factor that the corner's passives need.
+proc lavs::trim_range {factors bits margin} {
+    set low [expr {[tcl::mathfunc::min {*}$factors] - $margin}]
+    set high [expr {[tcl::mathfunc::max {*}$factors] + $margin}]
+    set steps [expr {(1 << $bits) - 1}]
+    return [dict create low $low high $high step [expr {($high - $low) / $steps}] codes [expr {$steps + 1}]]
+}
+
+proc lavs::trim_code {factor range} {
+    set code [expr {round(($factor - [dict get $range low]) / [dict get $range step])}]
+    if {$code < 0 || $code >= [dict get $range codes]} {
+        error "factor [format %.3f $factor] lies outside the trim range"
+    }
+    return $code
+}
+
+proc lavs::trim_factor {code range} {
+    return [expr {[dict get $range low] + $code * [dict get $range step]}]
+}
+
+# pull-down path
+
+# R_PD with its switch must sink the minimum bleed at the lowest VCORE with
+# the resistor at its highest; the switch takes its share of that total.
+proc lavs::pulldown_total {vcore_v bleed_a margin} {
+    return [expr {$vcore_v / ($bleed_a * (1 + $margin))}]
+}
+
+# LDO
+
+# Loop gain of the type-two loop at one frequency: proportional gain kp with
+# its integrating zero, the gate pole of the buffer, the pass device's gm and
+# VCORE's capacitance and conductance. Returns magnitude and phase in degrees.
+proc lavs::loop_gain {frequency loop} {
+    set omega [expr {2 * acos(-1) * $frequency}]
+    dict with loop {
+        set zero [expr {2 * acos(-1) * $zero_hz}]
+        set pole [expr {2 * acos(-1) * $pole_hz}]
+        set magnitude [expr {$kp * $gm * sqrt(1 + pow($zero / $omega, 2))
+            / sqrt(1 + pow($omega / $pole, 2)) / hypot($conductance, $omega * $capacitance)}]
+        set phase [expr {(atan(-$zero / $omega) - atan($omega / $pole)
+            - atan2($omega * $capacitance, $conductance)) * 180 / acos(-1)}]
+    }
+    return [list $magnitude $phase]
+}
+
+proc lavs::crossover {loop} {
+    set low 1e3
+    set high 1e11
+    if {[lindex [loop_gain $low $loop] 0] < 1 || [lindex [loop_gain $high $loop] 0] > 1} {
+        error "the loop gain does not cross unity between 1 kHz and 100 GHz"
+    }
+    for {set step 0} {$step < 200} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        if {[lindex [loop_gain $middle $loop] 0] > 1} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set frequency [expr {sqrt($low * $high)}]
+    return [list $frequency [expr {180 + [lindex [loop_gain $frequency $loop] 1]}]]
+}
+
+# proportional gain that puts the crossover at the given frequency
+proc lavs::proportional_gain {frequency loop} {
+    dict set loop kp 1.0
+    return [expr {1.0 / [lindex [loop_gain $frequency $loop] 0]}]
+}
+
+# comparator
+
+# T_pause against VS: the threshold less the overrun at the slope and the
+# late offset; positive means T stops below VS.
+proc lavs::pause_margin {vth_v delay_s slope_v_per_s offset_v overshoot_v} {
+    return [expr {$vth_v - $delay_s * $slope_v_per_s - $offset_v - $overshoot_v}]
+}
+
+proc lavs::reverse_current {margin_v resistance_ohm} {
+    if {$resistance_ohm <= 0} {
+        error "the resistance of S must be positive"
+    }
+    return [expr {$margin_v >= 0 ? 0.0 : -$margin_v / $resistance_ohm}]
+}
+
+# numbers
+
+proc lavs::significant {value {digits 3}} {
+    return [pswitch::significant $value $digits]
+}
+
+proc lavs::table {header rows} {
+    set lines [list "| [join $header { | }] |" "|[string repeat { --- |} [llength $header]]"]
+    foreach row $rows {
+        if {[llength $row] != [llength $header]} {
+            error "a table row has [llength $row] cells against [llength $header] headings"
+        }
+        lappend lines "| [join $row { | }] |"
+    }
+    return [join $lines \n]
+}
+
+# the analysis
+
+proc lavs::device_names {} {
+    return {i_a15 i_a15s i_b18 i_b18s i_c15 i_c15s i_off15 i_off18 i_noff15 i_noff50
+        i_poff15 i_poff25 i_poff50 i_non i_res i_res_short i_well_off i_well_on v_be1 v_be8 v_pair v_pair_wide
+        v_pair_step c_mim c_core q_gate15 q_gate18}
+}
+
+proc lavs::device_parameters {} {
+    variable device_width_um
+    variable resistor_length_um
+    variable mim_side_um
+    variable pair
+    set corner {name nominal process tt vdd 1.8 vl 1.2 vm 1.5}
+    lassign [pswitch::bias $corner vl split] vl_split vh_split
+    return [list drop [pswitch::format_volts [pswitch::drop vl]] vl_split $vl_split vh_split $vh_split \
+        width $device_width_um res_length $resistor_length_um mim_side $mim_side_um \
+        pair_current [dict get $pair current] pair_finger [dict get $pair finger_um] \
+        pair_length [dict get $pair length_um]]
+}
+
+# the same process and passives at 27 C with nominal rails, where the trim is chosen
+proc lavs::trim_corner {corner} {
+    variable nominal
+    return [dict merge $corner [list name [dict get $corner name]_trim temp 27 \
+        vdd [dict get $nominal vh] vl [dict get $nominal vl] vm [dict get $nominal vm]]]
+}
+
+proc lavs::find_corner {corners name} {
+    foreach corner $corners {
+        if {[dict get $corner name] eq $name} {
+            return $corner
+        }
+    }
+    error "no corner $name"
+}
+
+# resistance of one 2.85 um section of the given length, from the two lengths simulated
+proc lavs::section_ohm {device length_um} {
+    variable resistor_length_um
+    set long [expr {1.0 / [dict get $device i_res]}]
+    set short [expr {1.0 / [dict get $device i_res_short]}]
+    set body [expr {($long - $short) / ($resistor_length_um * 0.75)}]
+    set head [expr {$long - $body * $resistor_length_um}]
+    return [expr {$head + $body * $length_um}]
+}
+
+proc lavs::section_length {device ohm} {
+    variable resistor_length_um
+    set long [expr {1.0 / [dict get $device i_res]}]
+    set short [expr {1.0 / [dict get $device i_res_short]}]
+    set body [expr {($long - $short) / ($resistor_length_um * 0.75)}]
+    set head [expr {$long - $body * $resistor_length_um}]
+    if {$ohm <= $head} {
+        error "a section of [format %.1f $ohm] ohm is below the resistor's head resistance"
+    }
+    return [expr {($ohm - $head) / $body}]
+}
+
+proc lavs::mim_unit_f {device} {
+    return [dict get $device c_mim]
+}
+
+# report text
+
+proc lavs::say {args} {
+    variable text
+    lappend text {*}$args
+}
+
+proc lavs::verdict {name value row {binding 1}} {
+    variable checks
+    lassign [judge $value $row] result margin
+    lappend checks [list $name $value $row $result $margin $binding]
+    return $result
+}
+
+proc lavs::mv {volts} {
+    return [significant [expr {$volts * 1000}]]
+}
+
+# reference design
+
+proc lavs::section_paper {} {
+    variable paper
+    dict with paper {}
+    set energy [paper_energy $power_w $transition_s]
+    set constant [pulldown_constant_current $load_f $high_v $low_v $discharge_s]
+    set timed [pulldown_time_constant $load_f $high_v $low_v $discharge_s]
+    set one_tau [expr {$discharge_s / $load_f}]
+    say "## Reference design" ""
+    say "The published selector (Quelen and others, \"LDO-assisted Voltage Selector over 0.5-to-1V VDD range for fine Grained DVS in FDSOI 28nm with 200ns/V Controlled Transition\", ESSCIRC 2018) draws [significant [expr {$power_w * 1e6}]] uW on average during a transition of less than [significant [expr {$transition_s * 1e9}]] ns (section II.C). Their product is [significant [expr {$energy * 1e12}]] pJ a transition, the paper's own figure. Hand calculation."
+    say ""
+    say "Its pull-down resistor discharges the [significant [expr {$load_f * 1e12}]] pF island in [significant [expr {$discharge_s * 1e9}]] ns (section III). The 200 ns/V slope moves VCORE from [significant $high_v] V to [significant $low_v] V in that time, and the two models of the discharge give different resistors. Hand calculation."
+    say ""
+    say [table {Model "Condition" "R_PD"} [list \
+        [list "constant current" "C dV/dt = [significant [expr {$load_f * ($high_v - $low_v) / $discharge_s * 1e3}]] mA still sunk at [significant $low_v] V" "[significant $constant] ohm"] \
+        [list "time constant, to the lower rail" "RC ln([significant $high_v] / [significant $low_v]) = [significant [expr {$discharge_s * 1e9}]] ns" "[significant $timed] ohm"] \
+        [list "time constant, one tau" "RC = [significant [expr {$discharge_s * 1e9}]] ns" "[significant $one_tau] ohm"]]]
+    say ""
+    say "The constant-current model is the one that holds a set slope, because the resistor must still sink the slope's current at the lowest voltage of the move. It gives the smaller resistor, [significant $constant] ohm. The time-constant model lets the slope fall off as VCORE drops and only meets the end point in time."
+    say ""
+    return [dict create energy_j $energy constant_ohm $constant timed_ohm $timed]
+}
+
+# switch arrays
+
+proc lavs::section_switch {corners devices products widths contact rows} {
+    variable device_width_um
+    variable array_area_um2
+    variable load_a
+    variable nominal
+    variable tolerance
+    set budget_ohm [expr {[dict get $rows pswitch_ron max] - $pswitch::strap_ohm}]
+    set drop [pswitch::drop vl]
+    set width_mm [expr {$device_width_um / 1000.0}]
+
+    # products of each VL option at every corner and state, kohm um
+    set options {
+        a {label "L 0.15 um, well on VH" nominal i_a15 split i_a15s leak i_off15 charge q_gate15 length 0.15}
+        b {label "L 0.18 um, well on VH" nominal i_b18 split i_b18s leak i_off18 charge q_gate18 length 0.18}
+        c {label "L 0.15 um, well switched to its source" nominal i_c15 split i_c15s leak i_off15 charge q_gate15 length 0.15}
+    }
+    set hot [dict get $devices ff_hot]
+    set drawn_vl [dict get $widths vl]
+    set pitch [interp create]
+    $pitch eval [list source [file join $::lavs::root layout pswitch.tcl]]
+    set results {}
+    dict for {option info} $options {
+        set records {}
+        foreach corner $corners {
+            set name [dict get $corner name]
+            foreach state {nominal split} {
+                set current [dict get $devices $name [dict get $info $state]]
+                lappend records [dict create corner $name state $state \
+                    product [expr {$drop / $current * $device_width_um / 1000.0}]]
+            }
+        }
+        set row [worst $records product max]
+        set required [pswitch::required_width [dict get $row product] $contact $budget_ohm]
+        set width [expr {$option eq "a" ? $drawn_vl : $required}]
+        set leak [expr {[dict get $hot [dict get $info leak]] / $width_mm * $width}]
+        set charge [expr {[dict get $devices tt [dict get $info charge]] / $width_mm * $width}]
+        set scale [expr {[$pitch eval pswitch::pitch [dict get $info length]] / [$pitch eval pswitch::pitch 0.15]}]
+        set area [expr {[dict get $array_area_um2 vl] / $drawn_vl * $width * $scale}]
+        dict set results $option [dict merge $info $row [dict create required $required width $width \
+            leak $leak charge $charge area $area ohm [pswitch::pin_resistance [dict get $row product] $contact $width]]]
+    }
+    interp delete $pitch
+
+    say "## Switch arrays" ""
+    say "Each array is sized by analysis/switch.tcl at its worst corner and at the split state, where its rail sits 5 % low and the n-well on VH sits 5 % high. The products below are single pfet_01v8 devices of W $device_width_um um at [significant [expr {$drop * 1000}]] mV across the channel, from analysis/lavs/devices.sp at each corner (simulation), with [significant $contact] kohm um of contacts and $pswitch::strap_ohm ohm of straps added in a hand calculation."
+    say ""
+    set table {}
+    dict for {rail info} $pswitch::rails {
+        foreach row [pswitch::summarize $corners $products $widths $contact] {
+            if {[dict get $row rail] ne $rail} {
+                continue
+            }
+            set floor [expr {[dict get $nominal $rail] * (1 - $tolerance)}]
+            set percent [expr {$load_a * ([dict get $row ohm] + 1.0) / $floor * 100}]
+            verdict "drop, [dict get $info label] array with 1 ohm of top-level straps" $percent [dict get $rows drop]
+            lappend table [list [dict get $info label] "[dict get $row corner], [dict get $row state]" \
+                [format %.2f [dict get $row product]] "[significant [dict get $row required]] mm" \
+                "[significant [dict get $row drawn]] mm" "[format %.2f [dict get $row ohm]] ohm" \
+                "[format %.2f $percent] %"]
+        }
+    }
+    say [table {Rail "Worst corner" "kohm um" Required Drawn "Pin to pin" "Drop at 10 mA"} $table]
+    say ""
+    say "The drop column adds 1 ohm of top-level straps to the array and divides by the rail 5 % low (hand calculation). The drop row allows [significant [dict get $rows drop max]] %."
+    say ""
+    say "The VL array has three options. Width is the width that meets [significant [dict get $rows pswitch_ron max]] ohm at the worst corner (option a is given at its drawn width). Leakage is the current pushed into VL by the off array at ff_hot, with VCORE on VH at VDDC ([significant [dict get [find_corner $corners ff_hot] vdd]] V) and VL at [significant [dict get [find_corner $corners ff_hot] vl]] V. Gate charge is taken from VSS to VDDC with source and drain on VL at tt. Each is a single-device simulation scaled by width. Area scales the drawn VL array by width and by the finger pitch of layout/pswitch.tcl."
+    say ""
+    set table {}
+    dict for {option info} $results {
+        lappend table [list $option [dict get $info label] "[dict get $info corner], [dict get $info state]" \
+            [format %.1f [dict get $info product]] "[significant [dict get $info width]] mm" \
+            "[significant [expr {[dict get $info leak] * 1e6}]] uA" "[significant [expr {[dict get $info charge] * 1e12}]] pC" \
+            "[significant [dict get $info area]] um2"]
+    }
+    say [table {Option Device "Worst corner" "kohm um" Width "Leakage at ff_hot" "Gate charge" Area} $table]
+    say ""
+
+    set a [dict get $results a]
+    set b [dict get $results b]
+    set c [dict get $results c]
+    verdict "pswitch_ron, VL option a as drawn" [dict get $a ohm] [dict get $rows pswitch_ron]
+    verdict "leakage, VL option a into VL at ff_hot" [expr {[dict get $a leak] * 1e6}] [dict get $rows leakage] 0
+    say "Option a is chosen, which is the array as drawn. It meets the on-resistance row at every corner with the straps counted, and it carries the least gate charge of the options that need no extra circuit. Option b cuts the leakage into VL by [format %.0f [expr {[dict get $a leak] / [dict get $b leak]}]] times, but it needs [significant [dict get $b width]] mm, [format %.0f [expr {([dict get $b charge] / [dict get $a charge] - 1) * 100}]] % more gate charge and [format %.0f [expr {([dict get $b area] / [dict get $a area] - 1) * 100}]] % more area. The extra charge lengthens the landing of every down move into VL, which the overshoot and dip rows bind, and the VL pull-down would have to grow to match. Option c is the smallest array, but its well must follow the higher of VL and VCORE through every move, and a well switch that lags lets the array's p+ junctions conduct into the well. It still leaks [significant [expr {[dict get $c leak] * 1e6}]] uA at ff_hot, because its well then sits on VCORE."
+    say ""
+    variable well_filter
+    set well_um [expr {([dict get $widths vl] + [dict get $widths vm] + [dict get $widths vh]) * 1000}]
+    set well_a [expr {max([dict get $hot i_well_off], [dict get $hot i_well_on]) / $device_width_um * $well_um}]
+    set well_drop [expr {$well_a * [dict get $well_filter ohm]}]
+    set well_pole [expr {1 / (2 * acos(-1) * [dict get $well_filter ohm] * [dict get $well_filter farad])}]
+    say "The VL and VM wells are fed from VH through the plan's filter of [significant [expr {[dict get $well_filter ohm] / 1e3}]] kohm of res_high_po and [significant [expr {[dict get $well_filter farad] * 1e12}]] pF of MIM, a pole at [significant [expr {$well_pole / 1e6}]] MHz. At ff_hot a pfet_01v8 draws [significant [expr {max([dict get $hot i_well_off], [dict get $hot i_well_on]) / $device_width_um * 1e15}]] fA per um from its well, off or on (analysis/lavs/devices.sp), so the [significant [expr {$well_um / 1000}]] mm of the three arrays drop [significant [expr {$well_drop * 1e6}]] uV across the filter, against the plan's [mv [dict get $well_filter drop_v]] mV. The kit's models give the junctions almost no leakage, so this figure rests on the models and not on measured well leakage."
+    say ""
+    verdict "n-well filter pole (hand, MHz)" [expr {$well_pole / 1e6}] [dict create name filter max [expr {[dict get $well_filter pole_hz] / 1e6}]]
+    verdict "n-well filter drop at ff_hot (hand, mV)" [expr {$well_drop * 1e3}] [dict create name filter max [expr {[dict get $well_filter drop_v] * 1e3}]]
+    say "The cost of option a is the leakage row, which is a stretch row. At ff_hot the off VL array pushes [significant [expr {[dict get $a leak] * 1e6}]] uA into VL against its [significant [dict get $rows leakage max]] uA, so the leakage row cannot be met with this array. The current flows from VH through VCORE into VL, so it adds nothing to the ground current of the iq row."
+    say ""
+    return $results
+}
+
+# ramp
+
+proc lavs::thermal_volts {celsius} {
+    return [expr {1.380649e-23 * ($celsius + 273.15) / 1.602176634e-19}]
+}
+
+# IRAMP's reference is (VT ln 8 + beta VBE) / R; beta puts the typical
+# current equal at the two ends of the temperature range
+proc lavs::ramp_beta {cold hot cold_c hot_c} {
+    set r1 [expr {1.0 / [dict get $cold i_res]}]
+    set r2 [expr {1.0 / [dict get $hot i_res]}]
+    set p1 [expr {[thermal_volts $cold_c] * log(8)}]
+    set p2 [expr {[thermal_volts $hot_c] * log(8)}]
+    set v1 [dict get $cold v_be1]
+    set v2 [dict get $hot v_be1]
+    set beta [expr {($p2 * $r1 - $p1 * $r2) / ($v1 * $r2 - $v2 * $r1)}]
+    if {$beta < 0} {
+        error "no positive share of VBE makes the ramp current flat over temperature"
+    }
+    return $beta
+}
+
+proc lavs::ramp_reference {device celsius beta} {
+    return [expr {([thermal_volts $celsius] * log(8) + $beta * [dict get $device v_be1]) * [dict get $device i_res]}]
+}
+
+proc lavs::section_ramp {corners devices rows} {
+    variable cramp_units
+    variable cramp_sections
+    variable mim_side_um
+    variable slope_s_per_v
+    variable trim_bits
+    variable trim_margin
+    variable island_f
+    set typical [dict get $devices tt_trim]
+    set unit [dict get $typical c_mim]
+    set cramp [expr {$unit * $cramp_units}]
+    set nominal_a [expr {$cramp / $slope_s_per_v}]
+
+    # passive spread at 27 C
+    set factors {}
+    foreach corner $corners {
+        set trim [dict get $devices [dict get $corner name]_trim]
+        set factor [expr {[dict get $trim c_mim] / $unit * [dict get $typical i_res] / [dict get $trim i_res]}]
+        dict set factors [dict get $corner name] $factor
+    }
+    set range [trim_range [dict values $factors] $trim_bits $trim_margin]
+    set beta [ramp_beta [dict get $devices tt_cold] [dict get $devices tt_hot] -40 125]
+    set reference27 [ramp_reference $typical 27 $beta]
+
+    set records {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set device [dict get $devices $name]
+        set trim [dict get $devices ${name}_trim]
+        set code [trim_code [dict get $factors $name] $range]
+        set scale [expr {[ramp_reference $device [dict get $corner temp] $beta] / $reference27}]
+        set current [expr {$nominal_a * [trim_factor $code $range] * $scale}]
+        set lowest [expr {$nominal_a * [trim_factor 0 $range] * $scale}]
+        set capacitance [expr {[dict get $device c_mim] * $cramp_units}]
+        lappend records [dict create corner $name code $code factor [dict get $factors $name] \
+            current $current lowest $lowest capacitance $capacitance \
+            slope [expr {$capacitance / $current * 1e9}] \
+            half [expr {$capacitance / 2 / $lowest * 1e9}] \
+            untrimmed [expr {[dict get $factors $name] * $slope_s_per_v * 1e9}]]
+    }
+
+    say "## Ramp" ""
+    say "CRAMP is $cramp_units cap_mim_m3_1 units of $mim_side_um um by $mim_side_um um in $cramp_sections sections of [expr {$cramp_units / $cramp_sections}], [significant [expr {$unit * 1e15}]] fF a unit and [significant [expr {$cramp * 1e12}]] pF in all at tt (simulation, AC at 1 MHz). The slope of [significant [expr {$slope_s_per_v * 1e9}]] ns/V then needs IRAMP = CRAMP / slope = [significant [expr {$nominal_a * 1e6}]] uA (hand calculation). The gates of M_SSF and of the comparator's replica add a few tens of fF to VRAMP, which the trim takes up."
+    say ""
+    say "IRAMP is a current over a res_high_po resistor, so its slope moves with the product of the resistor and the capacitor. At 27 C the passive corners move that product by the factors below (simulation of a $::lavs::resistor_width_um um res_high_po section and a MIM unit at each corner's passives). The $trim_bits-bit DAC spans [format %.3f [dict get $range low]] to [format %.3f [dict get $range high]] of IRAMP in steps of [format %.4f [dict get $range step]], which is the spread with [significant [expr {$trim_margin * 100}]] % of margin at each end. The code is chosen at 27 C and nominal rails and held at the corner's temperature."
+    say ""
+    say "The reference is (VT ln 8 + beta VBE) / R, with VBE of a pnp_05v5 at 1 uA from the device runs. beta = [format %.4f $beta] makes the typical current equal at -40 C and 125 C (hand calculation on simulated VBE and R)."
+    say ""
+    set table {}
+    foreach record $records {
+        set corner [find_corner $corners [dict get $record corner]]
+        lappend table [list [dict get $record corner] [dict get $corner temp] [format %.3f [dict get $record factor]] \
+            [format %.0f [dict get $record untrimmed]] [dict get $record code] \
+            [format %.3f [expr {[dict get $record current] * 1e6}]] [format %.0f [dict get $record slope]] \
+            [format %.0f [dict get $record half]]]
+    }
+    say [table {Corner "Temperature C" "R C against tt" "Untrimmed ns/V" Code "IRAMP uA" "Trimmed ns/V" "Half CRAMP, code 0, ns/V"} $table]
+    say ""
+
+    set slopes [lmap record $records {dict get $record slope}]
+    set target [expr {$slope_s_per_v * 1e9}]
+    set spread [expr {max([tcl::mathfunc::max {*}$slopes] / $target - 1, 1 - [tcl::mathfunc::min {*}$slopes] / $target) * 100}]
+    set step_error [expr {[dict get $range step] / 2 / [dict get $range low] * 100}]
+    variable slope_allowances
+    set window [expr {min([dict get $rows slope max] / ($slope_s_per_v * 1e9) - 1, 1 - [dict get $rows slope min] / ($slope_s_per_v * 1e9)) * 100}]
+    set budget [list \
+        "passive corners, temperature and the trim step, worst of the seven corners" $spread "hand calculation on simulated R, C and VBE" \
+        "mirror, systematic" [dict get $rows mirror_ratio max] "mirror_ratio row" \
+        "mirror, mismatch at three sigma" [dict get $rows mirror_mismatch max] "mirror_mismatch row" \
+        "VDDC through the mirrors' output resistance" [expr {[dict get $slope_allowances rails] * 100}] "allowance" \
+        "LDO tracking of VRAMP" [expr {[dict get $slope_allowances tracking] * 100}] "allowance" \
+    ]
+    set sum 0
+    set table {}
+    foreach {label share source} $budget {
+        set sum [expr {$sum + $share}]
+        lappend table [list $label [format %.1f $share] $source]
+    }
+    lappend table [list "sum" [format %.1f $sum] ""]
+    lappend table [list "the slope row's window about [significant [expr {$slope_s_per_v * 1e9}]] ns/V" [format %.1f $window] "slope row"]
+    say "The slope's error budget after a trim at 27 C and nominal rails is below, as a share of [significant [expr {$slope_s_per_v * 1e9}]] ns/V. The first line is the spread of the trimmed column above, which holds the trim step (at most [format %.1f $step_error] % at the lowest code). The remaining lines are not simulated here."
+    say ""
+    say [table {Contribution "Share %" Source} $table]
+    say ""
+    verdict "slope error budget after the trim (hand, %)" $sum [dict create name budget max $window]
+    foreach record $records {
+        set corner [dict get $record corner]
+        if {[is_main $corner]} {
+            verdict "slope, ramp alone at $corner after the trim" [dict get $record slope] [dict get $rows slope]
+        }
+    }
+
+    set caught {}
+    set missed {}
+    foreach record $records {
+        set corner [dict get $record corner]
+        if {![is_main $corner]} {
+            continue
+        }
+        if {[lindex [judge [dict get $record half] [dict get $rows slope]] 0] eq "miss"} {
+            lappend caught "$corner ([format %.0f [dict get $record half]] ns/V)"
+        } else {
+            lappend missed "$corner ([format %.0f [dict get $record half]] ns/V)"
+        }
+    }
+    say "With half of CRAMP the search can do no better than code 0, the least current. The slope row then fails at [join $caught {, }], so the planted fault ramp_cap_half is caught."
+    if {[llength $missed]} {
+        say "At [join $missed {, }] the halved capacitor still meets the row, because the high passives slow the ramp and the code-0 current takes it back inside the window. The fault is caught by the other main corners."
+    }
+    say ""
+    variable checks
+    lappend checks [list "ramp_cap_half fails the slope row at a main corner" [llength $caught] \
+        {name fault min 1} [expr {[llength $caught] ? "pass" : "miss"}] [llength $caught] 1]
+    return [dict create records $records range $range nominal_a $nominal_a cramp $cramp unit $unit beta $beta]
+}
+
+# pull-down path
+
+proc lavs::switch_ohm_um {device} {
+    variable device_width_um
+    return [expr {0.05 / [dict get $device i_non] * $device_width_um}]
+}
+
+proc lavs::section_pulldown {corners devices} {
+    variable bleed_min_a
+    variable bleed_vcore_v
+    variable bleed_margin
+    variable switch_share
+    variable pulldown_sections
+    variable resistor_width_um
+    variable island_f
+    variable slope_s_per_v
+
+    set total [pulldown_total $bleed_vcore_v $bleed_min_a $bleed_margin]
+    set switch_max [expr {$total * $switch_share}]
+    set worst_switch [worst [lmap corner $corners {
+        dict create corner [dict get $corner name] value [switch_ohm_um [dict get $devices [dict get $corner name]]]
+    }] value max]
+    set width [expr {ceil([dict get $worst_switch value] / $switch_max)}]
+    set section [expr {($total - [dict get $worst_switch value] / $width) / $pulldown_sections}]
+    set shortest [worst [lmap corner $corners {
+        dict create corner [dict get $corner name] value [section_length [dict get $devices [dict get $corner name]] $section]
+    }] value min]
+    set length [expr {floor([dict get $shortest value] * 100) / 100.0}]
+
+    set records {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set device [dict get $devices $name]
+        set ohm [expr {$pulldown_sections * [section_ohm $device $length] + [switch_ohm_um $device] / $width}]
+        lappend records [dict create corner $name ohm $ohm low [expr {$bleed_vcore_v / $ohm}] \
+            high [expr {[dict get $corner vdd] / $ohm}] \
+            fall [expr {$ohm * $island_f * log([dict get $corner vm] / [dict get $corner vl])}]]
+    }
+    set least [worst $records low min]
+    set most [worst $records high max]
+    set downward [expr {$island_f / $slope_s_per_v}]
+    return [dict create total $total width $width length $length section $section records $records \
+        least $least most $most downward $downward switch_corner [dict get $worst_switch corner] \
+        length_corner [dict get $shortest corner]]
+}
+
+proc lavs::report_pulldown {pulldown simulated rows} {
+    variable pulldown_sections
+    variable resistor_width_um
+    variable bleed_min_a
+    variable bleed_vcore_v
+    variable slope_s_per_v
+    dict with pulldown {}
+    say "## Pull-down path" ""
+    say "R_PD and its switch M_PD must sink [significant [expr {$bleed_min_a * 1e3}]] mA at VCORE = [significant $bleed_vcore_v] V at every corner, and are sized for [significant $total] ohm in all, which leaves 10 % of margin. M_PD (nfet_01v8, L 0.15 um, gate at VDDC) takes a tenth of that at its slowest corner ([dict get $pulldown switch_corner]), so it is [format %.0f $width] um wide. R_PD is $pulldown_sections res_high_po sections of $resistor_width_um um by [format %.2f $length] um, cut to the length that gives [significant $section] ohm a section at the corner where they are longest ([dict get $pulldown length_corner]). Hand calculation on simulated section and switch resistances."
+    say ""
+    set table {}
+    foreach record $records {
+        set name [dict get $record corner]
+        set sim [dict get $simulated $name]
+        lappend table [list $name [format %.0f [dict get $record ohm]] \
+            [format %.2f [expr {[dict get $record low] * 1e3}]] [format %.2f [expr {[dict get $sim i_low] * 1e3}]] \
+            [format %.2f [expr {[dict get $sim i_high] * 1e3}]] \
+            [format %.1f [expr {[dict get $record fall] * 1e9}]] [format %.1f [expr {[dict get $sim t_fall] * 1e9}]]]
+    }
+    say [table {Corner "Path ohm" "Bleed at 1.14 V, hand, mA" "Same, simulated, mA" "Bleed at VH, simulated, mA" "VM to VL, hand RC ln, ns" "Same, simulated, ns"} $table]
+    say ""
+    say "The simulated columns are this script's transient and operating point of the path from kit devices with 100 pF on VCORE and nothing else. The hand fall time is RC ln(VM / VL) with the path's small-signal resistance at the corner."
+    say ""
+    set least_sim [worst [lmap {name values} $simulated {dict create corner $name value [dict get $values i_low]}] value min]
+    verdict "bleed at 1.14 V, least over the corners (simulation, mA)" [expr {[dict get $least_sim value] * 1e3}] \
+        [dict create name bleed min [expr {$bleed_min_a * 1e3}]]
+    set downward_ma [expr {$downward * 1e3}]
+    say "The plan has no dead band between the LDO and the pull-down path. The path is on for the whole move, so the pass device sources the bleed less what the island's capacitance gives up. A down move at no load and the set slope takes [significant $downward_ma] mA from the 100 pF island, so the pass device still carries at least [significant [expr {[dict get $least_sim value] * 1e3 - $downward_ma}]] mA, and at the fastest slope the row allows ([significant [dict get $rows slope min]] ns/V) at least [significant [expr {[dict get $least_sim value] * 1e3 - $downward_ma * $slope_s_per_v * 1e9 / [dict get $rows slope min]}]] mA. The loop never has to hand VCORE to the pull-down, and the reference design's dead band, where neither device conducts, does not arise. The bleed is up to [format %.2f [expr {[dict get $most high] * 1e3}]] mA at [dict get $most corner] with VCORE on VH (hand calculation)."
+    say ""
+}
+
+# LDO
+
+# the moves whose pass device each array is, at the hand-over: D's rail, S's
+# rail as VCORE, and the third array
+proc lavs::ldo_cases {} {
+    return {
+        vm {rail vm left vl third vh}
+        vh {rail vh left vm third vl}
+    }
+}
+
+# the main corners are those of the transient rows
+proc lavs::is_main {name} {
+    variable main_names
+    return [expr {$name in $main_names}]
+}
+
+proc lavs::rail_volts {corner rail} {
+    return [dict get $corner [expr {$rail eq "vh" ? "vdd" : $rail}]]
+}
+
+proc lavs::finger_count {widths rail} {
+    return [expr {round([dict get $widths $rail] * 1000 / $::lavs::array_finger_um)}]
+}
+
+proc lavs::ldo_runs {corners widths pulldown} {
+    variable load_a
+    set runs {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        if {![is_main $name]} {
+            continue
+        }
+        set ohm [dict get [lsearch -inline -index 1 [dict get $pulldown records] $name] ohm]
+        dict for {array case} [ldo_cases] {
+            set vcore [rail_volts $corner [dict get $case left]]
+            foreach load [list 0 $load_a] {
+                set parameters [list vrail [rail_volts $corner $array] vcore $vcore vwell [dict get $corner vdd] \
+                    ipass [expr {$load + $vcore / $ohm}] finger $::lavs::array_finger_um fingers [finger_count $widths $array]]
+                lappend runs [list pass_${array}_${name}_[expr {$load > 0 ? "full" : "none"}] $corner pass.sp $parameters]
+            }
+        }
+    }
+    return $runs
+}
+
+proc lavs::ldo_design {corners widths devices pulldown operating} {
+    variable island_f
+    variable load_a
+    variable crossover_min_hz
+    variable crossover_margin
+    variable zero_ratio
+    variable gate_pole_ratio
+    variable device_width_um
+
+    set conditions {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        if {![is_main $name]} {
+            continue
+        }
+        set ohm [dict get [lsearch -inline -index 1 [dict get $pulldown records] $name] ohm]
+        set per_um [expr {[dict get $devices $name c_core] / $device_width_um}]
+        dict for {array case} [ldo_cases] {
+            set off_um [expr {([dict get $widths [dict get $case left]] + [dict get $widths [dict get $case third]]) * 1000}]
+            foreach load {none full} {
+                set point [dict get $operating pass_${array}_${name}_$load]
+                dict set conditions $array $name $load [dict create \
+                    gm [dict get $point gm] gds [dict get $point gds] gate [dict get $point c_gate] \
+                    capacitance [expr {$island_f + [dict get $point c_drain] + $per_um * $off_um}] \
+                    conductance [expr {1.0 / $ohm + [dict get $point gds]}]]
+            }
+        }
+    }
+
+    set designs {}
+    dict for {array corners_of} $conditions {
+        set zero [expr {$crossover_min_hz / $zero_ratio}]
+        set resistance 0.0
+        for {set pass 0} {$pass < 8} {incr pass} {
+            set gains {}
+            dict for {name loads} $corners_of {
+                set point [dict get $loads full]
+                set pole [expr {$resistance > 0 ? 1 / (2 * acos(-1) * $resistance * [dict get $point gate]) : 1e15}]
+                lappend gains [dict create corner $name kp [proportional_gain [expr {$crossover_min_hz * (1 + $crossover_margin)}] \
+                    [dict merge $point [dict create zero_hz $zero pole_hz $pole]]]]
+            }
+            set slowest [worst $gains kp max]
+            set kp [dict get $slowest kp]
+            set fastest 0
+            set largest 0
+            dict for {name loads} $corners_of {
+                dict for {load point} $loads {
+                    set trial [dict merge $point [dict create kp $kp zero_hz $zero pole_hz 1e15]]
+                    set fastest [expr {max($fastest, [lindex [crossover $trial] 0])}]
+                    set largest [expr {max($largest, [dict get $point gate])}]
+                }
+            }
+            set resistance [expr {1 / (2 * acos(-1) * $gate_pole_ratio * $fastest * $largest)}]
+        }
+        set results {}
+        dict for {name loads} $corners_of {
+            dict for {load point} $loads {
+                set loop [dict merge $point [dict create kp $kp zero_hz $zero \
+                    pole_hz [expr {1 / (2 * acos(-1) * $resistance * [dict get $point gate])}]]]
+                lassign [crossover $loop] frequency margin
+                dict set results $name $load [dict merge $loop [dict create crossover $frequency margin $margin]]
+            }
+        }
+        dict set designs $array [dict create kp $kp zero $zero buffer $resistance design [dict get $slowest corner] \
+            fastest $fastest results $results]
+    }
+    return $designs
+}
+
+proc lavs::loop_runs {corners widths pulldown designs} {
+    variable load_a
+    variable pi_gm_s
+    set runs {}
+    dict for {array design} $designs {
+        set case [dict get [ldo_cases] $array]
+        set r_stage [expr {[dict get $design kp] / $pi_gm_s}]
+        set c_stage [expr {1 / (2 * acos(-1) * [dict get $design zero] * $r_stage)}]
+        foreach corner $corners {
+            set name [dict get $corner name]
+            if {![is_main $name]} {
+                continue
+            }
+            foreach load {none full} {
+                set parameters [list vrail [rail_volts $corner $array] vcore [rail_volts $corner [dict get $case left]] \
+                    vsource_left [rail_volts $corner [dict get $case left]] \
+                    vsource_third [rail_volts $corner [dict get $case third]] \
+                    iload [expr {$load eq "full" ? $load_a : 0}] finger $::lavs::array_finger_um \
+                    fingers [finger_count $widths $array] fingers_left [finger_count $widths [dict get $case left]] \
+                    fingers_third [finger_count $widths [dict get $case third]] \
+                    pd_length [dict get $pulldown length] pd_width [dict get $pulldown width] \
+                    gm_stage $pi_gm_s r_stage $r_stage c_stage $c_stage r_buffer [dict get $design buffer]]
+                lappend runs [list loop_${array}_${name}_$load $corner loop.sp $parameters]
+            }
+        }
+    }
+    return $runs
+}
+
+proc lavs::report_ldo {designs simulated rows} {
+    variable crossover_min_hz
+    variable zero_ratio
+    variable gate_pole_ratio
+    variable pi_gm_s
+    variable buffer_gm_per_a
+    variable ssf_bias_a
+    variable stage_bias_a
+    variable load_a
+    say "## LDO loop" ""
+    say "The loop is of type two. The gain stage is a transconductance of [significant [expr {$pi_gm_s * 1e3}]] mS into a resistor in series with a capacitor, which sets its proportional gain and puts its zero at a [expr {$zero_ratio == 5 ? "fifth" : "1/$zero_ratio"}] of the [significant [expr {$crossover_min_hz / 1e6}]] MHz crossover. The gate buffer drives the pass gate, and VCORE's capacitance (100 pF and the drains of the three arrays) with the conductance of the bleed and of the pass device closes the loop. The pass device's gm and gate capacitance come from an operating point of the whole array at the hand-over of each move it serves, VCORE at S's rail and the array carrying the load and the bleed (simulation). Near the end of the hand-over the pass device is close to the linear region, and its output conductance then sets VCORE's pole. Each array has its own proportional gain, chosen for a crossover [significant [expr {$::lavs::crossover_margin * 100}]] % above [significant [expr {$crossover_min_hz / 1e6}]] MHz at 10 mA at its slowest main corner, and the buffer's output resistance puts the gate pole at $gate_pole_ratio times the fastest crossover on the larger gate capacitance."
+    say ""
+    set table {}
+    dict for {array design} $designs {
+        set r_stage [expr {[dict get $design kp] / $pi_gm_s}]
+        lappend table [list [string toupper $array] [format %.3f [dict get $design kp]] \
+            "[format %.0f $r_stage] ohm" "[significant [expr {[dict get $design zero] / 1e6}]] MHz" \
+            "[format %.0f [dict get $design buffer]] ohm" \
+            "[significant [expr {1 / ([dict get $design buffer] * $buffer_gm_per_a) * 1e6}]] uA"]
+    }
+    say [table {Array "Proportional gain" "Stage resistor" Zero "Buffer output" "Buffer bias"} $table]
+    say ""
+    say "The buffer's bias assumes a source follower at a gm/I of $buffer_gm_per_a per volt. M_SSF is biased at [significant [expr {$ssf_bias_a * 1e6}]] uA and the gain stage at [significant [expr {$stage_bias_a * 1e6}]] uA, both switched off in hold."
+    say ""
+    set table {}
+    dict for {array design} $designs {
+        dict for {corner loads} [dict get $design results] {
+            dict for {load loop} $loads {
+                set sim [dict get $simulated loop_${array}_${corner}_$load]
+                set label [expr {$load eq "full" ? "10 mA" : "0"}]
+                lappend table [list [string toupper $array] $corner $label \
+                    [format %.1f [expr {[dict get $loop gm] * 1e3}]] [format %.1f [expr {[dict get $loop gds] * 1e3}]] \
+                    [format %.2f [expr {[dict get $loop gate] * 1e12}]] \
+                    [format %.1f [expr {[dict get $loop capacitance] * 1e12}]] \
+                    [format %.1f [expr {[dict get $loop conductance] / (2 * acos(-1) * [dict get $loop capacitance]) / 1e6}]] \
+                    [format %.0f [expr {[dict get $loop pole_hz] / 1e6}]] \
+                    [format %.1f [expr {[dict get $loop crossover] / 1e6}]] [format %.1f [dict get $loop margin]] \
+                    [format %.1f [expr {[dict get $sim crossover_hz] / 1e6}]] [format %.1f [dict get $sim phase_margin_deg]]]
+                set simulated_margin [dict get $sim phase_margin_deg]
+                verdict "phase_margin, [string toupper $array] at $corner, $label (simulation)" $simulated_margin [dict get $rows phase_margin]
+                verdict "phase_margin, [string toupper $array] at $corner, $label (hand)" [dict get $loop margin] [dict get $rows phase_margin]
+                if {$load eq "full"} {
+                    verdict "crossover at 10 mA, [string toupper $array] at $corner (simulation, MHz)" \
+                        [expr {[dict get $sim crossover_hz] / 1e6}] [dict create name crossover min [expr {$crossover_min_hz / 1e6}]]
+                }
+            }
+        }
+    }
+    say [table {Array Corner Load "gm mS" "gds mS" "Gate pF" "VCORE pF" "VCORE pole MHz" "Gate pole MHz" "Crossover, hand, MHz" "Margin, hand, deg" "Crossover, simulated, MHz" "Margin, simulated, deg"} $table]
+    say ""
+    say "The simulated columns are an AC analysis of the loop broken at the gain stage's input by a series source, which keeps the operating point. The pass array, the two off arrays, the bleed and the island are kit devices and capacitors, and the rail has its 0.2 ohm, 0.5 nH and 1 nF. The gain stage and the buffer are their small-signal models with the values above, so the comparison tests the hand model of the pass device and VCORE, not a drawn gain stage."
+    say ""
+}
+
+# comparator
+
+proc lavs::section_comparator {corners devices products widths contact ramp rows} {
+    variable thresholds_v
+    variable threshold_bias_a
+    variable comparator_delay_s
+    variable sequencer_delay_s
+    variable offset_3sigma_v
+    variable overshoot_v
+    variable pair_overdrive_v
+    variable pair
+    set delay [expr {$comparator_delay_s + $sequencer_delay_s}]
+    set vth [dict get $thresholds_v vth]
+
+    say "## Comparator" ""
+    set table {}
+    foreach {name label} {vth "V_th, current mode" down "down-move trip above VD" delta "delta, end of up moves"} {
+        set volts [dict get $thresholds_v $name]
+        lappend table [list $label "[mv $volts] mV" "[significant [expr {$threshold_bias_a * 1e6}]] uA" \
+            "[significant [expr {$volts / $threshold_bias_a / 1e3}]] kohm"]
+    }
+    say "Each offset is a bias current in a res_high_po section in series with one input. Hand calculation."
+    say ""
+    say [table {Threshold Value "Bias current" Resistor} $table]
+    say ""
+    say "The delay from T' crossing VS less V_th to the paused ramp is [significant [expr {$comparator_delay_s * 1e9}]] ns in the comparator and [significant [expr {$sequencer_delay_s * 1e9}]] ns in the sequencer, [significant [expr {$delay * 1e9}]] ns in all. The offset budget is [mv $offset_3sigma_v] mV at three sigma, the offset row's limit, and the loop's own overshoot at the pause is taken as [mv $overshoot_v] mV. T then stops at T_pause = VS - V_th + t_d s + offset, where s is the corner's trimmed slope from the ramp section. Reverse current flows only when T_pause rises above VS, and it is then that excess over the resistance of S, the pin-to-pin figure of the array being left from its sizing model (hand calculation)."
+    say ""
+
+    set table {}
+    set caught {}
+    foreach record [dict get $ramp records] {
+        set name [dict get $record corner]
+        if {![is_main $name]} {
+            continue
+        }
+        set device [dict get $devices $name]
+        set slope [expr {1e9 / [dict get $record slope]}]
+        set fault [expr {[dict get $device v_pair] - [dict get $device v_pair_wide]}]
+        set margin [pause_margin $vth $delay $slope $offset_3sigma_v $overshoot_v]
+        set fault_margin [pause_margin $vth $delay $slope $fault $overshoot_v]
+        foreach rail {vl vm} {
+            set ohm [pswitch::pin_resistance [dict get $products $name [pswitch::product_name $rail nominal]] \
+                $contact [dict get $widths $rail]]
+            set reverse [reverse_current $margin $ohm]
+            set fault_reverse [reverse_current $fault_margin $ohm]
+            verdict "reverse, S = [string toupper $rail] at $name with a late three-sigma offset (hand, mA)" \
+                [expr {$reverse * 1e3}] [dict get $rows reverse]
+            if {$fault_reverse * 1e3 > [dict get $rows reverse max]} {
+                lappend caught "$name with S = [string toupper $rail]"
+            }
+            lappend table [list $name [string toupper $rail] [format %.2f $ohm] [format %.1f [expr {$delay * $slope * 1e3}]] \
+                [format %.1f [expr {$margin * 1e3}]] [format %.2f [expr {$reverse * 1e3}]] \
+                [format %.1f [expr {$fault * 1e3}]] [format %.1f [expr {$fault_margin * 1e3}]] \
+                [format %.1f [expr {$fault_reverse * 1e3}]]]
+        }
+    }
+    say [table {Corner S "S ohm" "Overrun mV" "Margin mV" "Reverse mA" "Fault offset mV" "Margin with fault mV" "Reverse with fault mA"} $table]
+    say ""
+    set tt [dict get $devices tt]
+    set efficiency [expr {0.01 / ([dict get $tt v_pair_step] - [dict get $tt v_pair])}]
+    set square [expr {2 * (1 - sqrt(3.0 / 4)) / $efficiency}]
+    set weak [expr {log(4.0 / 3) / $efficiency}]
+    set simulated [expr {[dict get $tt v_pair] - [dict get $tt v_pair_wide]}]
+    say "The margin column takes the full late offset of [mv $offset_3sigma_v] mV, so no reverse current flows at any main corner with a three-sigma part. The fault column is the planted fault comparator_input_wide, the input device widened by a third. Its offset is the simulated difference in gate voltage between an nfet_01v8 of three fingers of [dict get $pair finger_um] um by [dict get $pair length_um] um and the same device with a fourth finger, diode connected at the same [significant [expr {[dict get $pair current] * 1e6}]] uA. At tt the device's gm/I is [format %.1f $efficiency] per volt (from a second run at 1 % more current), an effective overdrive 2 I / gm of [mv [expr {2 / $efficiency}]] mV against the plan's [mv $pair_overdrive_v] mV. In a hand calculation the third more width moves the gate by [mv $square] mV under the square law and [mv $weak] mV in weak inversion, and the simulation gives [mv $simulated] mV. With the fault the reverse row fails at [join $caught {, }], so the fault is caught."
+    say ""
+    set bounds [dict create name bounds min [expr {min($square, $weak) * 0.9e3}] max [expr {max($square, $weak) * 1.1e3}]]
+    verdict "fault offset at tt against its hand bounds, 10 % wide (simulation, mV)" [expr {$simulated * 1e3}] $bounds
+    variable checks
+    lappend checks [list "comparator_input_wide fails the reverse row at a main corner" [llength $caught] \
+        {name fault min 1} [expr {[llength $caught] ? "pass" : "miss"}] [llength $caught] 1]
+}
+
+# hold current
+
+proc lavs::section_hold {corners devices ramp pulldown rows} {
+    variable ptat_a
+    variable logic_gates
+    variable logic_nfet_um
+    variable logic_pfet_um
+    variable device_width_um
+    set hot [dict get $devices ff_hot]
+    set typical [dict get $devices tt_trim]
+    set corner [find_corner $corners ff_hot]
+    set beta [dict get $ramp beta]
+
+    # the PTAT resistor gives 1 uA at tt and 27 C
+    set resistance [expr {[thermal_volts 27] * log(8) / $ptat_a}]
+    set scale [expr {[dict get $hot i_res] / [dict get $typical i_res]}]
+    set ptat [expr {[thermal_volts [dict get $corner temp]] * log(8) / $resistance * $scale}]
+    set vbe [expr {$beta * [dict get $hot v_be1] / $resistance * $scale}]
+    set per_um [lmap key {i_noff15 i_noff50 i_poff15 i_poff25 i_poff50} {expr {[dict get $hot $key] / $device_width_um}}]
+    lassign $per_um n15 n50 p15 p25 p50
+
+    # the VL pull-down meets its resistance at its slowest corner; each
+    # driver chain tapers by four, so its off devices add up to four thirds
+    # of its last stage
+    variable vl_pulldown_ohm
+    variable driver_um
+    set slowest [worst [lmap corner $corners {
+        dict create corner [dict get $corner name] value [switch_ohm_um [dict get $devices [dict get $corner name]]]
+    }] value max]
+    set pulldown_um [expr {ceil([dict get $slowest value] / $vl_pulldown_ohm)}]
+    set nfet_um [expr {$pulldown_um + [dict get $driver_um vm_nfet] + [dict get $driver_um vh_nfet]}]
+    set pfet_um [expr {[dict get $driver_um vl_pfet] + [dict get $driver_um vm_pfet] + [dict get $driver_um vh_pfet]}]
+    set drivers [expr {4.0 / 3 * ($nfet_um * $n15 + $pfet_um * $p50)}]
+    set items [list \
+        "PTAT core, two branches" [expr {2 * $ptat}] "simulated R and VT at the corner" \
+        "VBE branch of the ramp reference" $vbe "simulated VBE and R" \
+        "ready detector, a copy of the core current" $ptat "as the core" \
+        "start-up circuit" 0.2e-6 "allowance" \
+        "power-on reset on VDDC" 1e-6 "allowance" \
+        "gate drivers, nfet L 0.15 um and pfet L 0.5 um off" $drivers "simulated off current times width" \
+        "sequencer, $logic_gates gates, pfet L 0.25 um" [expr {$logic_gates * ($logic_nfet_um * $n15 + $logic_pfet_um * $p25)}] "simulated off current times width" \
+        "M_PD off, [format %.0f [dict get $pulldown width]] um" [expr {[dict get $pulldown width] * $n15}] "simulated off current times width" \
+        "LDO and comparator, switched off" 0.5e-6 "allowance" \
+    ]
+    set total 0
+    set bias 0
+    set table {}
+    foreach {label current source} $items {
+        set total [expr {$total + $current}]
+        if {[string match {PTAT*} $label] || [string match {VBE*} $label] || [string match {ready*} $label] || [string match {start*} $label]} {
+            set bias [expr {$bias + $current}]
+        }
+        lappend table [list $label [format %.3f [expr {$current * 1e6}]] $source]
+    }
+    say "## Hold current" ""
+    say "In hold the bias stays on and the LDO and the comparator are off. The ground current at ff_hot, the corner with the most leakage, is the sum below. The PTAT resistor is sized for [significant [expr {$ptat_a * 1e6}]] uA at tt and 27 C ([significant [expr {$resistance / 1e3}]] kohm), and scales with the simulated section resistance. Off currents per um are from the device runs at ff_hot with VDDC across the device."
+    say ""
+    say [table {Item "Current uA" Source} $table]
+    say ""
+    say "The VL pull-down is [format %.0f $pulldown_um] um of nfet_01v8 at L 0.15 um, which gives [significant $vl_pulldown_ohm] ohm at its slowest corner ([dict get $slowest corner]). The other last stages are [dict get $driver_um vl_pfet] um of pfet for VL and [dict get $driver_um vm_nfet] um of each type for VM and VH, with every pfet at L 0.5 um. In all, [format %.0f [expr {4.0 / 3 * $nfet_um}]] um of nfet and [format %.0f [expr {4.0 / 3 * $pfet_um}]] um of pfet are counted as off."
+    say ""
+    say "The total is [format %.2f [expr {$total * 1e6}]] uA against the iq row's [significant [dict get $rows iq max]] uA, and the bias's share is [format %.2f [expr {$bias * 1e6}]] uA. A pfet_01v8 of L 0.15 um passes [significant [expr {$p15 * 1e9}]] nA per um at ff_hot with VDDC across it, so the sequencer's [expr {$logic_gates}] gates alone would take [format %.1f [expr {$logic_gates * $logic_pfet_um * $p15 * 1e6}]] uA with such pfets, and a driver pfet of 100 um would take [format %.1f [expr {100 * $p15 * 1e6}]] uA. Every pfet that is off in hold is therefore drawn at L 0.25 um or longer ([significant [expr {$p25 * 1e12}]] pA per um at L 0.25 um, [significant [expr {$p50 * 1e12}]] pA per um at L 0.5 um)."
+    say ""
+    verdict "iq at ff_hot (hand, uA)" [expr {$total * 1e6}] [dict get $rows iq]
+    return [dict create total $total bias $bias]
+}
+
+# energy per move
+
+proc lavs::section_energy {corners devices widths pulldown designs ramp rows paper} {
+    variable nominal
+    variable device_width_um
+    variable ssf_bias_a
+    variable stage_bias_a
+    variable comparator_bias_a
+    variable buffer_gm_per_a
+    set corner [find_corner $corners tt]
+    set vddc [dict get $corner vdd]
+    set ohm [dict get [lsearch -inline -index 1 [dict get $pulldown records] tt] ohm]
+    set slope [expr {[dict get [lsearch -inline -index 1 [dict get $ramp records] tt] slope] * 1e-9}]
+    set charge_per_um [expr {[dict get $devices tt q_gate15] / $device_width_um}]
+    set dac [dict get [lsearch -inline -index 1 [dict get $ramp records] tt] current]
+
+    set table {}
+    set records {}
+    foreach {from to} {vl vm vm vh vl vh vm vl vh vm vh vl} {
+        set start [dict get $nominal $from]
+        set end [dict get $nominal $to]
+        set ramp_s [expr {abs($end - $start) * $slope}]
+        set up [expr {$end > $start}]
+        set held [expr {$up ? 100e-9 + 500e-9 : 200e-9}]
+        set after [expr {$up ? 120e-9 : 20e-9}]
+        set duration [expr {$held + $ramp_s + $after}]
+        set squares [expr {($start * $start + $start * $end + $end * $end) / 3.0}]
+        set bleed [expr {($start * $start * $held + $squares * $ramp_s + $end * $end * $after) / $ohm}]
+        set pass [expr {$up ? $to : $from}]
+        set buffer [expr {1 / ([dict get $designs [expr {$pass eq "vl" ? "vm" : $pass}] buffer] * $buffer_gm_per_a)}]
+        set control [expr {($ssf_bias_a + $stage_bias_a + $comparator_bias_a + $buffer + $dac) * $vddc * $duration}]
+        set gate [expr {$charge_per_um * [dict get $widths $from] * 1000 * $vddc}]
+        set total [expr {$bleed + $control + $gate}]
+        lappend records [dict create move "[string toupper $from] to [string toupper $to]" total $total]
+        lappend table [list "[string toupper $from] to [string toupper $to]" [format %.0f [expr {$duration * 1e9}]] \
+            [format %.0f [expr {$bleed * 1e12}]] [format %.0f [expr {$control * 1e12}]] \
+            [format %.0f [expr {$gate * 1e12}]] [format %.0f [expr {$total * 1e12}]]]
+    }
+    set largest [worst $records total max]
+    say "## Energy per move" ""
+    say "The energy row counts what the control circuits draw from VDDC during a move, less the hold power, and what the pull-down path takes from VCORE. At tt the move lasts its prepare (100 ns up, at most 200 ns down), the release (500 ns, up moves only), the ramp at the trimmed slope and the tail (120 ns up). The bleed is VCORE squared over the path's resistance ([format %.0f $ohm] ohm), the control current is M_SSF, the gain stage, the comparator, the gate buffer and IRAMP, and turning S off draws its gate charge from VDDC (simulated charge per um, VSS to VDDC). Hand calculation."
+    say ""
+    say [table {Move "Duration ns" "Bleed pJ" "Control pJ" "Gate of S pJ" "Total pJ"} $table]
+    say ""
+    say "The largest, [format %.0f [expr {[dict get $largest total] * 1e12}]] pJ for [dict get $largest move], is about [format %.0f [expr {[dict get $largest total] / ([dict get $rows energy max] * 1e-12)}]] times the energy row's [significant [dict get $rows energy max]] pJ, and the bleed is most of it. The reference design spends [significant [expr {[dict get $paper energy_j] * 1e12}]] pJ a transition with no bleed and a transition of under 100 ns. The energy row is a stretch row and cannot be met with the bleed that the loop's phase margin and the hand-over need. Scaling the bleed with the pass current is the plan's named route to a smaller figure."
+    say ""
+    verdict "energy, largest move at tt (hand, pJ)" [expr {[dict get $largest total] * 1e12}] [dict get $rows energy] 0
+}
+
+# area
+
+proc lavs::section_area {ramp pulldown rows} {
+    variable array_area_um2
+    variable cramp_units
+    variable mim_side_um
+    variable pulldown_sections
+    variable resistor_width_um
+    set unit [dict get $ramp unit]
+    set site [expr {($mim_side_um + 1.0) ** 2}]
+    set cramp_sites [expr {($cramp_units / 2 + 2) * (2 + 2)}]
+    set filter_units [expr {ceil(10e-12 / $unit)}]
+    set filter_sites [expr {ceil(sqrt($filter_units) + 2) ** 2}]
+    set pd [expr {$pulldown_sections * ($resistor_width_um + 1.5) * ([dict get $pulldown length] + 2.0)}]
+    set edge 155.0
+    set items [list \
+        "switch arrays as drawn" [expr {[dict get $array_area_um2 vl] + [dict get $array_area_um2 vm] + [dict get $array_area_um2 vh]}] "drawn (doc/pswitch.md)" \
+        "20 um between the arrays and the control blocks" [expr {20 * $edge}] "along about $edge um of array edge" \
+        "CRAMP, $cramp_units units with a dummy ring" [expr {$cramp_sites * $site}] "MIM sites of [format %.0f $site] um2" \
+        "well filter capacitor, 10 pF" [expr {$filter_sites * $site}] "[format %.0f $filter_units] MIM units with a dummy ring" \
+        "R_PD" $pd "drawn sections with spacing" \
+        "comparator" 1200 "allowance" \
+        "LDO gain stage, buffer and replicas" 1500 "allowance" \
+        "bias with nine pnp_05v5 devices" 1700 "allowance" \
+        "ramp DAC" 600 "allowance" \
+        "gate drivers and the VL pull-down" 600 "allowance" \
+        "sequencer and power-on reset" 950 "allowance" \
+    ]
+    set total 0
+    set table {}
+    foreach {label area source} $items {
+        set total [expr {$total + $area}]
+        lappend table [list $label [format %.0f $area] $source]
+    }
+    set routed [expr {$total * 1.2}]
+    say "## Area" ""
+    say "The selector's area is estimated from the drawn arrays and allowances for the blocks that are not drawn yet. Routing adds a fifth."
+    say ""
+    say [table {Item "um2" Source} $table]
+    say ""
+    say "The sum is [format %.0f $total] um2, and [format %.0f $routed] um2 with routing, against the area row's [format %.0f [dict get $rows area max]] um2. This is an estimate, not a drawn figure."
+    say ""
+    verdict "area estimate (um2)" $routed [dict get $rows area] 0
+}
+
+# main
+
+proc lavs::summary {} {
+    variable checks
+    set table {}
+    set misses {}
+    foreach check $checks {
+        lassign $check name value row result margin binding
+        set limit {}
+        if {[dict exists $row min]} {
+            lappend limit "at least [significant [dict get $row min]]"
+        }
+        if {[dict exists $row max]} {
+            lappend limit "at most [significant [dict get $row max]]"
+        }
+        set kind [expr {$binding ? "binding" : "stretch"}]
+        lappend table [list $name [significant $value] [join $limit {, }] $kind $result]
+        if {$result ne "pass" && $binding} {
+            lappend misses "$name: [significant $value] against [join $limit {, }]"
+        }
+    }
+    say "## Checks" ""
+    say "Each figure of this analysis that a row of the specification or the plan bounds, with its verdict. A stretch row's miss is listed and does not fail the script."
+    say ""
+    say [table {Figure Value Limit Row Verdict} $table]
+    say ""
+    return $misses
+}
+
+proc lavs::main {arguments} {
+    variable root
+    variable text {}
+    variable checks {}
+    set jobs 4
+    set output [file join $root doc analysis.md]
+    set usage "usage: lavs.tcl ?-jobs count? ?-output file?"
+    while {[llength $arguments]} {
+        set arguments [lassign $arguments option]
+        if {$option ni {-jobs -output} || ![llength $arguments]} {
+            error $usage
+        }
+        set arguments [lassign $arguments value]
+        set [string range $option 1 end] $value
+    }
+
+    set selector [file join $root signoff selector.limits.toml]
+    set primitives [file join $root signoff primitives.limits.toml]
+    set corners [limits::corners $selector]
+    set rows {}
+    foreach name {drop iq slope reverse phase_margin energy area leakage} {
+        dict set rows $name [limits::row $selector $name]
+    }
+    foreach name {pswitch_ron mirror_ratio mirror_mismatch} {
+        dict set rows $name [limits::row $primitives $name]
+    }
+    variable main_names [dict get $rows slope corners]
+    set folder [file join $root build analysis lavs]
+
+    # device data at each corner, at 27 C with nominal rails, and at the ends of the range
+    set runs {}
+    set parameters [device_parameters]
+    foreach corner $corners {
+        lappend runs [list [dict get $corner name] $corner devices.sp $parameters]
+        lappend runs [list [dict get $corner name]_trim [trim_corner $corner] devices.sp $parameters]
+    }
+    set tt [find_corner $corners tt]
+    lappend runs [list tt_cold [dict merge $tt {name tt_cold temp -40}] devices.sp $parameters]
+    lappend runs [list tt_hot [dict merge $tt {name tt_hot temp 125}] devices.sp $parameters]
+    set devices [simulate $folder $runs [device_names] $jobs]
+
+    set products [pswitch::run_corners $corners [file join $folder switch] $jobs]
+    set widths [pswitch::read_instances [file join $root layout instances.tcl]]
+    set tech [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.tech]
+    set contact [pswitch::contact_product [pswitch::read_licon $tech]]
+
+    # sizes, then the runs that check them
+    set pulldown [section_pulldown $corners $devices]
+    set parameters [list pd_length [dict get $pulldown length] pd_width [dict get $pulldown width]]
+    set runs {}
+    foreach corner $corners {
+        lappend runs [list pulldown_[dict get $corner name] $corner pulldown.sp \
+            [concat $parameters [list bleed_low $::lavs::bleed_vcore_v]]]
+    }
+    set simulated {}
+    dict for {name values} [simulate $folder $runs {i_low i_high t_fall} $jobs] {
+        dict set simulated [string range $name 9 end] $values
+    }
+    set operating [simulate $folder [ldo_runs $corners $widths $pulldown] {v_gate gm c_gate gds c_drain} $jobs]
+    set designs [ldo_design $corners $widths $devices $pulldown $operating]
+    set loops [simulate $folder [loop_runs $corners $widths $pulldown $designs] {crossover_hz phase_margin_deg} $jobs]
+
+    set paper [section_paper]
+    section_switch $corners $devices $products $widths $contact $rows
+    set ramp [section_ramp $corners $devices [dict merge $rows]]
+    set runs {}
+    foreach record [dict get $ramp records] {
+        set corner [find_corner $corners [dict get $record corner]]
+        lappend runs [list ramp_[dict get $corner name] $corner ramp.sp [list iramp [dict get $record current] \
+            ihalf [dict get $record lowest] units $::lavs::cramp_units mim_side $::lavs::mim_side_um \
+            window_low [lindex $::lavs::ramp_window_v 0] window_high [lindex $::lavs::ramp_window_v 1]]]
+    }
+    set ramps [simulate $folder $runs {ramp_s half_s} $jobs]
+    report_ramp $ramp $ramps
+    report_pulldown $pulldown $simulated $rows
+    report_ldo $designs $loops $rows
+    section_comparator $corners $devices $products $widths $contact $ramp $rows
+    section_hold $corners $devices $ramp $pulldown $rows
+    section_energy $corners $devices $widths $pulldown $designs $ramp $rows $paper
+    section_area $ramp $pulldown $rows
+    set misses [summary]
+
+    set body "# Hand analysis\n\nGenerated by analysis/lavs.tcl from the locked limits in signoff/ and its own ngspice runs (analysis/lavs/*.sp, one thread a run, each run in its own folder under build/analysis/lavs). Do not edit.\n\n[join $text \n]"
+    puts -nonewline $body
+    pswitch::write_file $output $body
+    if {[llength $misses]} {
+        error "binding rows missed:\n[join $misses \n]"
+    }
+}
+
+# the transient of the chosen IRAMP into CRAMP against C / I
+proc lavs::report_ramp {ramp simulated} {
+    variable ramp_window_v
+    variable cramp_units
+    variable mim_side_um
+    set span [expr {[lindex $ramp_window_v 1] - [lindex $ramp_window_v 0]}]
+    set table {}
+    set worst 0
+    foreach record [dict get $ramp records] {
+        set name [dict get $record corner]
+        set sim [dict get $simulated ramp_$name]
+        set slope [expr {[dict get $sim ramp_s] / $span * 1e9}]
+        set half [expr {[dict get $sim half_s] / $span * 1e9}]
+        set worst [expr {max($worst, abs($slope / [dict get $record slope] - 1), abs($half / [dict get $record half] - 1))}]
+        lappend table [list $name [format %.1f [dict get $record slope]] [format %.1f $slope] \
+            [format %.1f [dict get $record half]] [format %.1f $half]]
+    }
+    set hand [expr {2e-15 * $mim_side_um * $mim_side_um * $cramp_units}]
+    say "A transient of each corner's trimmed IRAMP into the $cramp_units kit MIM units, and of the code-0 current into half of them, gives the slopes below between [lindex $ramp_window_v 0] V and [lindex $ramp_window_v 1] V (simulation). They agree with C / I within [format %.2f [expr {$worst * 100}]] %. The kit's area capacitance of 2 fF per um2 alone gives [significant [expr {$hand * 1e12}]] pF for CRAMP, [format %.1f [expr {([dict get $ramp cramp] / $hand - 1) * 100}]] % below the simulated [significant [expr {[dict get $ramp cramp] * 1e12}]] pF, which holds the plate's edge growth."
+    say ""
+    say [table {Corner "C / I ns/V" "Simulated ns/V" "Half, C / I ns/V" "Half, simulated ns/V"} $table]
+    say ""
+    if {$worst > 0.05} {
+        variable checks
+        lappend checks [list "ramp transient against C / I" [expr {$worst * 100}] {name agreement max 5} miss 0 1]
+    }
+}
+
+if {[file normalize [info script]] eq [file normalize $::argv0]} {
+    if {[catch {lavs::main $::argv} message]} {
+        puts stderr "lavs.tcl: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,6 @@
+kind = "analog"
+
+[[spec]]
+name = "slope"
+figure = "move.slope_ns_per_v"
+unit = "ns/V"

@@ -24,6 +24,7 @@ and calls `make test`.
 | Magic 8.3 | layout generators (batch mode), extraction |
 | xschem 3.4 | schematics, symbols and testbenches, netlisted to SPICE |
 | ngspice 45 | sizing runs and benches |
+| python3 3.11 and tcllib | the limits files, read with tomllib and handed to Tcl as JSON (analysis/limits.tcl) |
 | signoff | the project's sign-off: DRC, LVS, extraction and the specification's rows over corners |
 | sky130A | process kit under PDK_ROOT (default /opt/pdk) |
 
@@ -36,12 +37,12 @@ no release is cut while that list holds a row.
 
 | Folder | Contents |
 | --- | --- |
-| analysis/ | sizing scripts (Tcl) and the reports they write |
+| analysis/ | sizing scripts (Tcl), their ngspice decks and the reports they write |
 | layout/ | Magic Tcl generators, one file a primitive, and the table of reference instances |
 | xschem/ | schematics, symbols and testbenches, with the project's xschemrc |
 | signoff/ | sign-off configurations, copies of the locked files, and the open items |
 | tests/ | the project's tests; cases/ holds own inputs, faults/ the planted faults |
-| doc/ | design notes, the design review table and reports |
+| doc/ | design notes, the hand analysis, the design review table and reports |
 
 ## Primitives
 
@@ -51,3 +52,15 @@ no release is cut while that list holds a row.
 
 The arrays are sized by analysis/switch.tcl, whose report is
 analysis/switch.txt; doc/pswitch.md gives their extracted on-resistance.
+
+## Hand analysis
+
+analysis/lavs.tcl sizes the selector's blocks from the locked limits and its
+own ngspice runs of kit devices (analysis/lavs/*.sp), and writes
+doc/analysis.md, which `make` regenerates and `make test` compares with the
+committed copy. It recomputes the reference design's transition energy and
+pull-down resistor, chooses the VL switch option, and sizes the ramp and its
+trim, the pull-down path, the LDO loop, the comparator's thresholds, the hold
+current, the energy per move and the area. doc/design_review.rst records each
+finding of the plan's design reviews with its fix and the check that covers
+it.
