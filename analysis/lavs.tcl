@@ -46,12 +46,12 @@ namespace eval lavs {
     # LDO
     variable crossover_min_hz 80e6
     variable crossover_margin 0.1
+    variable down_headroom_v 0.1
     variable zero_ratio 5
     variable gate_pole_ratio 2
-    variable pi_gm_s 1e-3
+    variable pi_gm_s 0.25e-3
     variable buffer_gm_per_a 10
     variable ssf_bias_a 20e-6
-    variable stage_bias_a 40e-6
 
     # comparator
     variable threshold_bias_a 5e-6
@@ -61,7 +61,7 @@ namespace eval lavs {
     variable offset_3sigma_v 0.005
     variable overshoot_v 0.002
     variable pair_overdrive_v 0.150
-    variable comparator_bias_a 60e-6
+    variable comparator_stage_a 20e-6
 
     # hold-mode budget at ff_hot
     variable ptat_a 1e-6
@@ -393,6 +393,12 @@ proc lavs::say {args} {
     lappend text {*}$args
 }
 
+# one line of the table of chosen sizes at the head of the report
+proc lavs::choose {item value against} {
+    variable chosen
+    lappend chosen [list $item $value $against]
+}
+
 proc lavs::verdict {name value row {binding 1}} {
     variable checks
     lassign [judge $value $row] result margin
@@ -474,7 +480,7 @@ proc lavs::section_switch {corners devices products widths contact rows} {
     interp delete $pitch
 
     say "## Switch arrays" ""
-    say "Each array is sized by analysis/switch.tcl at its worst corner and at the split state, where its rail sits 5 % low and the n-well on VH sits 5 % high. The products below are single pfet_01v8 devices of W $device_width_um um at [significant [expr {$drop * 1000}]] mV across the channel, from analysis/lavs/devices.sp at each corner (simulation), with [significant $contact] kohm um of contacts and $pswitch::strap_ohm ohm of straps added in a hand calculation."
+    say "Each array is sized by analysis/switch.tcl at its worst corner and at the split state, where its rail sits 5 % low and the n-well on VH sits 5 % high. The products in the first table are single pfet_01v8 devices of W $device_width_um um from that script's own deck, run here at each corner, with 10 mA times the rail's budget less the straps across the channel (simulation). The hand calculation adds [significant $contact] kohm um of contacts and $pswitch::strap_ohm ohm of straps."
     say ""
     set table {}
     dict for {rail info} $pswitch::rails {
@@ -495,7 +501,7 @@ proc lavs::section_switch {corners devices products widths contact rows} {
     say ""
     say "The drop column adds 1 ohm of top-level straps to the array and divides by the rail 5 % low (hand calculation). The drop row allows [significant [dict get $rows drop max]] %."
     say ""
-    say "The VL array has three options. Width is the width that meets [significant [dict get $rows pswitch_ron max]] ohm at the worst corner (option a is given at its drawn width). Leakage is the current pushed into VL by the off array at ff_hot, with VCORE on VH at VDDC ([significant [dict get [find_corner $corners ff_hot] vdd]] V) and VL at [significant [dict get [find_corner $corners ff_hot] vl]] V. Gate charge is taken from VSS to VDDC with source and drain on VL at tt. Each is a single-device simulation scaled by width. Area scales the drawn VL array by width and by the finger pitch of layout/pswitch.tcl."
+    say "The VL array has three options, each simulated as a single device of W $device_width_um um with [significant [expr {$drop * 1000}]] mV across the channel (analysis/lavs/devices.sp at each corner). Width is the width that meets [significant [dict get $rows pswitch_ron max]] ohm at the worst corner (option a is given at its drawn width). Leakage is the current pushed into VL by the off array at ff_hot, with VCORE on VH at VDDC ([significant [dict get [find_corner $corners ff_hot] vdd]] V) and VL at [significant [dict get [find_corner $corners ff_hot] vl]] V. Gate charge is taken from VSS to VDDC with source and drain on VL at tt. Each is a single-device simulation scaled by width. Area scales the drawn VL array by width and by the finger pitch of layout/pswitch.tcl."
     say ""
     set table {}
     dict for {option info} $results {
@@ -523,6 +529,8 @@ proc lavs::section_switch {corners devices products widths contact rows} {
     say ""
     verdict "n-well filter pole (hand, MHz)" [expr {$well_pole / 1e6}] [dict create name filter max [expr {[dict get $well_filter pole_hz] / 1e6}]]
     verdict "n-well filter drop at ff_hot (hand, mV)" [expr {$well_drop * 1e3}] [dict create name filter max [expr {[dict get $well_filter drop_v] * 1e3}]]
+    choose "VL switch" "option a, L 0.15 um with the well on VH, [significant $drawn_vl] mm as drawn" \
+        "[format %.2f [dict get $a ohm]] ohm at [dict get $a corner] ([dict get $a state]) against [significant [dict get $rows pswitch_ron max]] ohm"
     say "The cost of option a is the leakage row, which is a stretch row. At ff_hot the off VL array pushes [significant [expr {[dict get $a leak] * 1e6}]] uA into VL against its [significant [dict get $rows leakage max]] uA, so the leakage row cannot be met with this array. The current flows from VH through VCORE into VL, so it adds nothing to the ground current of the iq row."
     say ""
     return $results
@@ -617,10 +625,16 @@ proc lavs::section_ramp {corners devices rows} {
     set target [expr {$slope_s_per_v * 1e9}]
     set spread [expr {max([tcl::mathfunc::max {*}$slopes] / $target - 1, 1 - [tcl::mathfunc::min {*}$slopes] / $target) * 100}]
     set step_error [expr {[dict get $range step] / 2 / [dict get $range low] * 100}]
+    set residue 0
+    foreach record $records {
+        set at27 [expr {[dict get $record factor] / [trim_factor [dict get $record code] $range] * $target}]
+        set residue [expr {max($residue, abs([dict get $record slope] / $at27 - 1) * 100)}]
+    }
     variable slope_allowances
     set window [expr {min([dict get $rows slope max] / ($slope_s_per_v * 1e9) - 1, 1 - [dict get $rows slope min] / ($slope_s_per_v * 1e9)) * 100}]
     set budget [list \
-        "passive corners, temperature and the trim step, worst of the seven corners" $spread "hand calculation on simulated R, C and VBE" \
+        "trim step, half a step at the lowest code" $step_error "hand calculation" \
+        "temperature, from 27 C to the corner's, worst of the seven corners" $residue "hand calculation on simulated R and VBE" \
         "mirror, systematic" [dict get $rows mirror_ratio max] "mirror_ratio row" \
         "mirror, mismatch at three sigma" [dict get $rows mirror_mismatch max] "mirror_mismatch row" \
         "VDDC through the mirrors' output resistance" [expr {[dict get $slope_allowances rails] * 100}] "allowance" \
@@ -634,7 +648,7 @@ proc lavs::section_ramp {corners devices rows} {
     }
     lappend table [list "sum" [format %.1f $sum] ""]
     lappend table [list "the slope row's window about [significant [expr {$slope_s_per_v * 1e9}]] ns/V" [format %.1f $window] "slope row"]
-    say "The slope's error budget after a trim at 27 C and nominal rails is below, as a share of [significant [expr {$slope_s_per_v * 1e9}]] ns/V. The first line is the spread of the trimmed column above, which holds the trim step (at most [format %.1f $step_error] % at the lowest code). The remaining lines are not simulated here."
+    say "The slope's error budget after a trim at 27 C and nominal rails is below, as a share of [significant [expr {$slope_s_per_v * 1e9}]] ns/V. A part can sit anywhere between two codes, so the trim step counts in full, and the temperature line is the change of each corner's slope from 27 C with its code held. The trimmed column above spreads by [format %.1f $spread] % over the seven corners. The mirror, rail and tracking lines are not simulated here."
     say ""
     say [table {Contribution "Share %" Source} $table]
     say ""
@@ -667,6 +681,10 @@ proc lavs::section_ramp {corners devices rows} {
     variable checks
     lappend checks [list "ramp_cap_half fails the slope row at a main corner" [llength $caught] \
         {name fault min 1} [expr {[llength $caught] ? "pass" : "miss"}] [llength $caught] 1]
+    choose CRAMP "$cramp_units cap_mim_m3_1 units of $mim_side_um um, [significant [expr {$cramp * 1e12}]] pF at tt" \
+        "half of it fails the slope row at [llength $caught] main corners"
+    choose "IRAMP and TRIM" "[significant [expr {$nominal_a * 1e6}]] uA nominal, [format %.3f [dict get $range low]] to [format %.3f [dict get $range high]] of it in steps of [format %.4f [dict get $range step]]" \
+        "[format %.0f [tcl::mathfunc::min {*}$slopes]] to [format %.0f [tcl::mathfunc::max {*}$slopes]] ns/V after the trim against [significant [dict get $rows slope min]] to [significant [dict get $rows slope max]] ns/V"
     return [dict create records $records range $range nominal_a $nominal_a cramp $cramp unit $unit beta $beta]
 }
 
@@ -724,7 +742,7 @@ proc lavs::report_pulldown {pulldown simulated rows} {
     variable slope_s_per_v
     dict with pulldown {}
     say "## Pull-down path" ""
-    say "R_PD and its switch M_PD must sink [significant [expr {$bleed_min_a * 1e3}]] mA at VCORE = [significant $bleed_vcore_v] V at every corner, and are sized for [significant $total] ohm in all, which leaves 10 % of margin. M_PD (nfet_01v8, L 0.15 um, gate at VDDC) takes a tenth of that at its slowest corner ([dict get $pulldown switch_corner]), so it is [format %.0f $width] um wide. R_PD is $pulldown_sections res_high_po sections of $resistor_width_um um by [format %.2f $length] um, cut to the length that gives [significant $section] ohm a section at the corner where they are longest ([dict get $pulldown length_corner]). Hand calculation on simulated section and switch resistances."
+    say "R_PD and its switch M_PD must sink [significant [expr {$bleed_min_a * 1e3}]] mA at VCORE = [significant $bleed_vcore_v] V at every corner, and are sized for [significant $total] ohm in all, which leaves 10 % of margin. M_PD (nfet_01v8, L 0.15 um, gate at VDDC) takes a tenth of that at its slowest corner ([dict get $pulldown switch_corner]), so it is [format %.0f $width] um wide. R_PD is $pulldown_sections res_high_po sections of $resistor_width_um um by [format %.2f $length] um, cut to the length that gives [significant $section] ohm a section at the corner with the highest resistance, where the sections come out shortest ([dict get $pulldown length_corner]). Hand calculation on simulated section and switch resistances."
     say ""
     set table {}
     foreach record $records {
@@ -740,6 +758,8 @@ proc lavs::report_pulldown {pulldown simulated rows} {
     say "The simulated columns are this script's transient and operating point of the path from kit devices with 100 pF on VCORE and nothing else. The hand fall time is RC ln(VM / VL) with the path's small-signal resistance at the corner."
     say ""
     set least_sim [worst [lmap {name values} $simulated {dict create corner $name value [dict get $values i_low]}] value min]
+    choose "R_PD and M_PD" "$pulldown_sections res_high_po sections of $resistor_width_um um by [format %.2f $length] um, nfet_01v8 of [format %.0f $width] um" \
+        "[format %.2f [expr {[dict get $least_sim value] * 1e3}]] mA at 1.14 V at [dict get $least_sim corner] against [significant [expr {$bleed_min_a * 1e3}]] mA"
     verdict "bleed at 1.14 V, least over the corners (simulation, mA)" [expr {[dict get $least_sim value] * 1e3}] \
         [dict create name bleed min [expr {$bleed_min_a * 1e3}]]
     set downward_ma [expr {$downward * 1e3}]
@@ -749,12 +769,19 @@ proc lavs::report_pulldown {pulldown simulated rows} {
 
 # LDO
 
-# the moves whose pass device each array is, at the hand-over: D's rail, S's
-# rail as VCORE, and the third array
+# The operating points of the loop: the hand-over of each up move (VCORE at
+# S's rail, D's array as the pass device), the end of each up ramp (VCORE
+# delta below D's rail) and the start of each down move (S's array carrying
+# the island 100 mV below its rail). The off arrays sit on their own rails.
 proc lavs::ldo_cases {} {
     return {
-        vm {rail vm left vl third vh}
-        vh {rail vh left vm third vl}
+        vl_vm {array vm off {vl vh} point handover from vl}
+        vm_vh {array vh off {vm vl} point handover from vm}
+        vl_vh {array vh off {vl vm} point handover from vl}
+        vm_end {array vm off {vl vh} point end from vm}
+        vh_end {array vh off {vm vl} point end from vh}
+        vm_down {array vm off {vl vh} point down from vm}
+        vh_down {array vh off {vm vl} point down from vh}
     }
 }
 
@@ -772,21 +799,34 @@ proc lavs::finger_count {widths rail} {
     return [expr {round([dict get $widths $rail] * 1000 / $::lavs::array_finger_um)}]
 }
 
+proc lavs::case_vcore {corner case} {
+    variable thresholds_v
+    variable down_headroom_v
+    set rail [rail_volts $corner [dict get $case array]]
+    switch -- [dict get $case point] {
+        handover { return [rail_volts $corner [dict get $case from]] }
+        end { return [expr {$rail - [dict get $thresholds_v delta]}] }
+        down { return [expr {$rail - $down_headroom_v}] }
+    }
+    error "unknown operating point [dict get $case point]"
+}
+
+proc lavs::path_ohm {pulldown name} {
+    return [dict get [lsearch -inline -index 1 [dict get $pulldown records] $name] ohm]
+}
+
 proc lavs::ldo_runs {corners widths pulldown} {
     variable load_a
     set runs {}
     foreach corner $corners {
         set name [dict get $corner name]
-        if {![is_main $name]} {
-            continue
-        }
-        set ohm [dict get [lsearch -inline -index 1 [dict get $pulldown records] $name] ohm]
-        dict for {array case} [ldo_cases] {
-            set vcore [rail_volts $corner [dict get $case left]]
-            foreach load [list 0 $load_a] {
-                set parameters [list vrail [rail_volts $corner $array] vcore $vcore vwell [dict get $corner vdd] \
-                    ipass [expr {$load + $vcore / $ohm}] finger $::lavs::array_finger_um fingers [finger_count $widths $array]]
-                lappend runs [list pass_${array}_${name}_[expr {$load > 0 ? "full" : "none"}] $corner pass.sp $parameters]
+        dict for {label case} [ldo_cases] {
+            set vcore [case_vcore $corner $case]
+            foreach {load tag} [list 0 none $load_a full] {
+                set parameters [list vrail [rail_volts $corner [dict get $case array]] vcore $vcore \
+                    vwell [dict get $corner vdd] ipass [expr {$load + $vcore / [path_ohm $pulldown $name]}] \
+                    finger $::lavs::array_finger_um fingers [finger_count $widths [dict get $case array]]]
+                lappend runs [list pass_${label}_${name}_$tag $corner pass.sp $parameters]
             }
         }
     }
@@ -795,196 +835,330 @@ proc lavs::ldo_runs {corners widths pulldown} {
 
 proc lavs::ldo_design {corners widths devices pulldown operating} {
     variable island_f
-    variable load_a
     variable crossover_min_hz
     variable crossover_margin
     variable zero_ratio
     variable gate_pole_ratio
     variable device_width_um
 
+    # the small-signal loop at every case, corner and load
     set conditions {}
     foreach corner $corners {
         set name [dict get $corner name]
-        if {![is_main $name]} {
-            continue
-        }
-        set ohm [dict get [lsearch -inline -index 1 [dict get $pulldown records] $name] ohm]
         set per_um [expr {[dict get $devices $name c_core] / $device_width_um}]
-        dict for {array case} [ldo_cases] {
-            set off_um [expr {([dict get $widths [dict get $case left]] + [dict get $widths [dict get $case third]]) * 1000}]
+        dict for {label case} [ldo_cases] {
+            lassign [dict get $case off] first second
+            set off_um [expr {([dict get $widths $first] + [dict get $widths $second]) * 1000}]
             foreach load {none full} {
-                set point [dict get $operating pass_${array}_${name}_$load]
-                dict set conditions $array $name $load [dict create \
+                set point [dict get $operating pass_${label}_${name}_$load]
+                set vcore [case_vcore $corner $case]
+                if {abs([dict get $point v_core] - $vcore) > 0.005 || [dict get $point v_gate] > [dict get $corner vdd]} {
+                    error "pass device for $label at $name, $load: the servo settled at VCORE [dict get $point v_core] V and gate [dict get $point v_gate] V"
+                }
+                dict set conditions $label $name $load [dict create \
                     gm [dict get $point gm] gds [dict get $point gds] gate [dict get $point c_gate] \
+                    v_gate [dict get $point v_gate] \
                     capacitance [expr {$island_f + [dict get $point c_drain] + $per_um * $off_um}] \
-                    conductance [expr {1.0 / $ohm + [dict get $point gds]}]]
+                    conductance [expr {1.0 / [path_ohm $pulldown $name] + [dict get $point gds]}]]
             }
         }
     }
 
+    # each array's gain is set at its hand-overs, and its buffer for its
+    # fastest crossover anywhere
+    set zero [expr {$crossover_min_hz / $zero_ratio}]
     set designs {}
-    dict for {array corners_of} $conditions {
-        set zero [expr {$crossover_min_hz / $zero_ratio}]
+    foreach array {vm vh} {
+        set labels [dict keys [dict filter [ldo_cases] script {label case} {expr {[dict get $case array] eq $array}}]]
         set resistance 0.0
         for {set pass 0} {$pass < 8} {incr pass} {
             set gains {}
-            dict for {name loads} $corners_of {
-                set point [dict get $loads full]
-                set pole [expr {$resistance > 0 ? 1 / (2 * acos(-1) * $resistance * [dict get $point gate]) : 1e15}]
-                lappend gains [dict create corner $name kp [proportional_gain [expr {$crossover_min_hz * (1 + $crossover_margin)}] \
-                    [dict merge $point [dict create zero_hz $zero pole_hz $pole]]]]
+            foreach label $labels {
+                if {[dict get [ldo_cases] $label point] ne "handover"} {
+                    continue
+                }
+                dict for {name loads} [dict get $conditions $label] {
+                    set point [dict get $loads full]
+                    set pole [expr {$resistance > 0 ? 1 / (2 * acos(-1) * $resistance * [dict get $point gate]) : 1e15}]
+                    lappend gains [dict create case $label corner $name kp [proportional_gain \
+                        [expr {$crossover_min_hz * (1 + $crossover_margin)}] \
+                        [dict merge $point [dict create zero_hz $zero pole_hz $pole]]]]
+                }
             }
             set slowest [worst $gains kp max]
             set kp [dict get $slowest kp]
             set fastest 0
             set largest 0
-            dict for {name loads} $corners_of {
-                dict for {load point} $loads {
-                    set trial [dict merge $point [dict create kp $kp zero_hz $zero pole_hz 1e15]]
-                    set fastest [expr {max($fastest, [lindex [crossover $trial] 0])}]
-                    set largest [expr {max($largest, [dict get $point gate])}]
+            foreach label $labels {
+                dict for {name loads} [dict get $conditions $label] {
+                    dict for {load point} $loads {
+                        set trial [dict merge $point [dict create kp $kp zero_hz $zero pole_hz 1e15]]
+                        set fastest [expr {max($fastest, [lindex [crossover $trial] 0])}]
+                        set largest [expr {max($largest, [dict get $point gate])}]
+                    }
                 }
             }
             set resistance [expr {1 / (2 * acos(-1) * $gate_pole_ratio * $fastest * $largest)}]
         }
-        set results {}
+        dict set designs $array [dict create kp $kp zero $zero buffer $resistance \
+            design "[dict get $slowest case] at [dict get $slowest corner]" fastest $fastest]
+    }
+
+    set results {}
+    dict for {label corners_of} $conditions {
+        set design [dict get $designs [dict get [ldo_cases] $label array]]
         dict for {name loads} $corners_of {
             dict for {load point} $loads {
-                set loop [dict merge $point [dict create kp $kp zero_hz $zero \
-                    pole_hz [expr {1 / (2 * acos(-1) * $resistance * [dict get $point gate])}]]]
+                set loop [dict merge $point [dict create kp [dict get $design kp] zero_hz $zero \
+                    pole_hz [expr {1 / (2 * acos(-1) * [dict get $design buffer] * [dict get $point gate])}]]]
                 lassign [crossover $loop] frequency margin
-                dict set results $name $load [dict merge $loop [dict create crossover $frequency margin $margin]]
+                dict set results $label $name $load [dict merge $loop [dict create crossover $frequency margin $margin]]
             }
         }
-        dict set designs $array [dict create kp $kp zero $zero buffer $resistance design [dict get $slowest corner] \
-            fastest $fastest results $results]
     }
-    return $designs
+    return [dict create designs $designs results $results]
 }
 
-proc lavs::loop_runs {corners widths pulldown designs} {
+proc lavs::stage_values {design} {
+    variable pi_gm_s
+    set r_stage [expr {[dict get $design kp] / $pi_gm_s}]
+    return [list $r_stage [expr {1 / (2 * acos(-1) * [dict get $design zero] * $r_stage)}]]
+}
+
+proc lavs::loop_runs {corners widths pulldown ldo} {
     variable load_a
     variable pi_gm_s
     set runs {}
-    dict for {array design} $designs {
-        set case [dict get [ldo_cases] $array]
-        set r_stage [expr {[dict get $design kp] / $pi_gm_s}]
-        set c_stage [expr {1 / (2 * acos(-1) * [dict get $design zero] * $r_stage)}]
+    dict for {label case} [ldo_cases] {
+        set design [dict get $ldo designs [dict get $case array]]
+        lassign [stage_values $design] r_stage c_stage
+        lassign [dict get $case off] first second
         foreach corner $corners {
             set name [dict get $corner name]
-            if {![is_main $name]} {
-                continue
-            }
             foreach load {none full} {
-                set parameters [list vrail [rail_volts $corner $array] vcore [rail_volts $corner [dict get $case left]] \
-                    vsource_left [rail_volts $corner [dict get $case left]] \
-                    vsource_third [rail_volts $corner [dict get $case third]] \
+                set point [dict get $ldo results $label $name $load]
+                set parameters [list vrail [rail_volts $corner [dict get $case array]] vcore [case_vcore $corner $case] \
+                    vsource_left [rail_volts $corner $first] vsource_third [rail_volts $corner $second] \
                     iload [expr {$load eq "full" ? $load_a : 0}] finger $::lavs::array_finger_um \
-                    fingers [finger_count $widths $array] fingers_left [finger_count $widths [dict get $case left]] \
-                    fingers_third [finger_count $widths [dict get $case third]] \
+                    fingers [finger_count $widths [dict get $case array]] fingers_left [finger_count $widths $first] \
+                    fingers_third [finger_count $widths $second] \
                     pd_length [dict get $pulldown length] pd_width [dict get $pulldown width] \
-                    gm_stage $pi_gm_s r_stage $r_stage c_stage $c_stage r_buffer [dict get $design buffer]]
-                lappend runs [list loop_${array}_${name}_$load $corner loop.sp $parameters]
+                    gm_stage $pi_gm_s r_stage $r_stage c_stage $c_stage r_buffer [dict get $design buffer] \
+                    vgate [dict get $point v_gate]]
+                lappend runs [list loop_${label}_${name}_$load $corner loop.sp $parameters]
             }
         }
     }
     return $runs
 }
 
-proc lavs::report_ldo {designs simulated rows} {
+proc lavs::report_ldo {corners devices ldo simulated rows} {
     variable crossover_min_hz
+    variable crossover_margin
     variable zero_ratio
     variable gate_pole_ratio
     variable pi_gm_s
     variable buffer_gm_per_a
     variable ssf_bias_a
-    variable stage_bias_a
-    variable load_a
+    variable down_headroom_v
+    variable thresholds_v
+    variable pair
+
+    # the gain stage's pair runs at the input device's gm/I at its worst corner
+    set efficiency [worst [lmap corner $corners {
+        set device [dict get $devices [dict get $corner name]]
+        dict create corner [dict get $corner name] value [expr {0.01 / ([dict get $device v_pair_step] - [dict get $device v_pair])}]
+    }] value min]
+    set stage_a [expr {2 * $pi_gm_s / [dict get $efficiency value]}]
+
     say "## LDO loop" ""
-    say "The loop is of type two. The gain stage is a transconductance of [significant [expr {$pi_gm_s * 1e3}]] mS into a resistor in series with a capacitor, which sets its proportional gain and puts its zero at a [expr {$zero_ratio == 5 ? "fifth" : "1/$zero_ratio"}] of the [significant [expr {$crossover_min_hz / 1e6}]] MHz crossover. The gate buffer drives the pass gate, and VCORE's capacitance (100 pF and the drains of the three arrays) with the conductance of the bleed and of the pass device closes the loop. The pass device's gm and gate capacitance come from an operating point of the whole array at the hand-over of each move it serves, VCORE at S's rail and the array carrying the load and the bleed (simulation). Near the end of the hand-over the pass device is close to the linear region, and its output conductance then sets VCORE's pole. Each array has its own proportional gain, chosen for a crossover [significant [expr {$::lavs::crossover_margin * 100}]] % above [significant [expr {$crossover_min_hz / 1e6}]] MHz at 10 mA at its slowest main corner, and the buffer's output resistance puts the gate pole at $gate_pole_ratio times the fastest crossover on the larger gate capacitance."
+    say "The loop is of type two. The gain stage is a transconductance of [significant [expr {$pi_gm_s * 1e3}]] mS into a resistor in series with a capacitor, which sets its proportional gain and puts its zero at a [expr {$zero_ratio == 5 ? "fifth" : "1/$zero_ratio"}] of the [significant [expr {$crossover_min_hz / 1e6}]] MHz crossover. The gate buffer drives the pass gate, and VCORE's capacitance (100 pF and the drains of the three arrays) with the conductance of the bleed and of the pass device closes the loop. The pass device's gm, output conductance and capacitances come from an operating point of the whole array carrying the load and the bleed (simulation, analysis/lavs/pass.sp), at three kinds of point: the hand-over of each up move, with VCORE at S's rail; the end of each up ramp, with VCORE delta ([mv [dict get $thresholds_v delta]] mV) below D's rail; and the start of each down move, with S's array carrying the island [mv $down_headroom_v] mV below its rail."
+    say ""
+    say "Each array has its own proportional gain, chosen for a crossover [significant [expr {$crossover_margin * 100}]] % above [significant [expr {$crossover_min_hz / 1e6}]] MHz at 10 mA at its slowest hand-over and corner, and the buffer's output resistance puts the gate pole at $gate_pole_ratio times the array's fastest crossover on its largest gate capacitance. The stage's pair runs at the comparator input device's gm/I, [format %.1f [dict get $efficiency value]] per volt at its worst corner ([dict get $efficiency corner]), so its tail needs [significant [expr {$stage_a * 1e6}]] uA. The buffer's bias assumes a source follower at a gm/I of $buffer_gm_per_a per volt, and M_SSF is biased at [significant [expr {$ssf_bias_a * 1e6}]] uA. All of these are off in hold."
     say ""
     set table {}
-    dict for {array design} $designs {
-        set r_stage [expr {[dict get $design kp] / $pi_gm_s}]
-        lappend table [list [string toupper $array] [format %.3f [dict get $design kp]] \
-            "[format %.0f $r_stage] ohm" "[significant [expr {[dict get $design zero] / 1e6}]] MHz" \
+    dict for {array design} [dict get $ldo designs] {
+        lassign [stage_values $design] r_stage c_stage
+        lappend table [list [string toupper $array] [dict get $design design] [format %.3f [dict get $design kp]] \
+            "[format %.0f $r_stage] ohm" "[significant [expr {$c_stage * 1e12}]] pF" \
+            "[significant [expr {[dict get $design zero] / 1e6}]] MHz" \
             "[format %.0f [dict get $design buffer]] ohm" \
             "[significant [expr {1 / ([dict get $design buffer] * $buffer_gm_per_a) * 1e6}]] uA"]
     }
-    say [table {Array "Proportional gain" "Stage resistor" Zero "Buffer output" "Buffer bias"} $table]
+    say [table {Array "Set at" "Proportional gain" "Stage resistor" "Stage capacitor" Zero "Buffer output" "Buffer bias"} $table]
     say ""
-    say "The buffer's bias assumes a source follower at a gm/I of $buffer_gm_per_a per volt. M_SSF is biased at [significant [expr {$ssf_bias_a * 1e6}]] uA and the gain stage at [significant [expr {$stage_bias_a * 1e6}]] uA, both switched off in hold."
-    say ""
+
     set table {}
-    dict for {array design} $designs {
-        dict for {corner loads} [dict get $design results] {
-            dict for {load loop} $loads {
-                set sim [dict get $simulated loop_${array}_${corner}_$load]
-                set label [expr {$load eq "full" ? "10 mA" : "0"}]
-                lappend table [list [string toupper $array] $corner $label \
-                    [format %.1f [expr {[dict get $loop gm] * 1e3}]] [format %.1f [expr {[dict get $loop gds] * 1e3}]] \
-                    [format %.2f [expr {[dict get $loop gate] * 1e12}]] \
-                    [format %.1f [expr {[dict get $loop capacitance] * 1e12}]] \
-                    [format %.1f [expr {[dict get $loop conductance] / (2 * acos(-1) * [dict get $loop capacitance]) / 1e6}]] \
-                    [format %.0f [expr {[dict get $loop pole_hz] / 1e6}]] \
-                    [format %.1f [expr {[dict get $loop crossover] / 1e6}]] [format %.1f [dict get $loop margin]] \
-                    [format %.1f [expr {[dict get $sim crossover_hz] / 1e6}]] [format %.1f [dict get $sim phase_margin_deg]]]
-                set simulated_margin [dict get $sim phase_margin_deg]
-                verdict "phase_margin, [string toupper $array] at $corner, $label (simulation)" $simulated_margin [dict get $rows phase_margin]
-                verdict "phase_margin, [string toupper $array] at $corner, $label (hand)" [dict get $loop margin] [dict get $rows phase_margin]
-                if {$load eq "full"} {
-                    verdict "crossover at 10 mA, [string toupper $array] at $corner (simulation, MHz)" \
-                        [expr {[dict get $sim crossover_hz] / 1e6}] [dict create name crossover min [expr {$crossover_min_hz / 1e6}]]
+    set summary {}
+    set records {}
+    dict for {label corners_of} [dict get $ldo results] {
+        set case [dict get [ldo_cases] $label]
+        foreach load {none full} {
+            set group {}
+            dict for {name loads} $corners_of {
+                set loop [dict get $loads $load]
+                set sim [dict get $simulated loop_${label}_${name}_$load]
+                set vcore [case_vcore [find_corner $corners $name] $case]
+                if {abs([dict get $sim v_core] - $vcore) > 0.005} {
+                    error "loop $label at $name, $load: the operating point sits at [format %.3f [dict get $sim v_core]] V, not $vcore V"
                 }
+                set record [dict create label $label corner $name load [expr {$load eq "full" ? "10 mA" : "0"}] \
+                    point [dict get $case point] hand_crossover [dict get $loop crossover] hand_margin [dict get $loop margin] \
+                    crossover [dict get $sim crossover_hz] margin [dict get $sim phase_margin_deg] \
+                    gm [dict get $loop gm] gds [dict get $loop gds]]
+                lappend group $record
+                lappend records $record
             }
+            set slow [worst $group crossover min]
+            set fast [worst $group crossover max]
+            set tight [worst $group margin min]
+            lappend table [list $label [dict get $slow load] \
+                [format %.1f [expr {[dict get $slow gm] * 1e3}]] [format %.1f [expr {[dict get $slow gds] * 1e3}]] \
+                "[format %.1f [expr {[dict get $slow hand_crossover] / 1e6}]] / [format %.1f [expr {[dict get $slow crossover] / 1e6}]] ([dict get $slow corner])" \
+                "[format %.1f [expr {[dict get $fast hand_crossover] / 1e6}]] / [format %.1f [expr {[dict get $fast crossover] / 1e6}]] ([dict get $fast corner])" \
+                "[format %.1f [dict get $tight hand_margin]] / [format %.1f [dict get $tight margin]] ([dict get $tight corner])"]
         }
     }
-    say [table {Array Corner Load "gm mS" "gds mS" "Gate pF" "VCORE pF" "VCORE pole MHz" "Gate pole MHz" "Crossover, hand, MHz" "Margin, hand, deg" "Crossover, simulated, MHz" "Margin, simulated, deg"} $table]
+    say "Over the seven corners, each operating point gives the loop below. Each cell holds the hand figure, then the simulated one, and the corner where the least or greatest falls; gm and gds are the pass device's at the slowest corner."
     say ""
-    say "The simulated columns are an AC analysis of the loop broken at the gain stage's input by a series source, which keeps the operating point. The pass array, the two off arrays, the bleed and the island are kit devices and capacitors, and the rail has its 0.2 ohm, 0.5 nH and 1 nF. The gain stage and the buffer are their small-signal models with the values above, so the comparison tests the hand model of the pass device and VCORE, not a drawn gain stage."
+    say [table {Point Load "gm mS" "gds mS" "Least crossover MHz" "Greatest crossover MHz" "Least margin deg"} $table]
     say ""
+    set apart 0
+    set ratio 0
+    set handover_ratio 0
+    foreach record $records {
+        set apart [expr {max($apart, abs([dict get $record hand_margin] - [dict get $record margin]))}]
+        set error [expr {abs([dict get $record hand_crossover] / [dict get $record crossover] - 1)}]
+        set ratio [expr {max($ratio, $error)}]
+        if {[dict get $record point] eq "handover"} {
+            set handover_ratio [expr {max($handover_ratio, $error)}]
+        }
+    }
+    set tight [worst $records margin min]
+    set tight_hand [worst $records hand_margin min]
+    verdict "phase_margin, least over every point, corner and load (simulation)" [dict get $tight margin] [dict get $rows phase_margin]
+    verdict "phase_margin, least over every point, corner and load (hand)" [dict get $tight_hand hand_margin] [dict get $rows phase_margin]
+    set full [lmap record $records {
+        if {[dict get $record load] ne "10 mA" || [dict get $record point] ne "handover"} continue
+        set record
+    }]
+    set least [worst $full crossover min]
+    verdict "crossover at 10 mA, least over the hand-overs and corners (simulation, MHz)" \
+        [expr {[dict get $least crossover] / 1e6}] [dict create name crossover min [expr {$crossover_min_hz / 1e6}]]
+    verdict "loop, hand margin against the simulation, largest difference (deg)" $apart {name agreement max 5}
+    verdict "loop, hand crossover against the simulation at the hand-overs, largest difference (%)" [expr {$handover_ratio * 100}] {name agreement max 10}
+    verdict "loop, hand crossover against the simulation anywhere, largest difference (%)" [expr {$ratio * 100}] {name agreement max 25}
+    say "The simulated columns are an AC analysis of the loop broken at the gain stage's input by a series source, which keeps the operating point (analysis/lavs/loop.sp). The pass array, the two off arrays, the bleed and the island are kit devices and capacitors, and the rail has its 0.2 ohm, 0.5 nH and 1 nF. The gain stage and the buffer are their small-signal models with the values above, so the comparison tests the hand model of the pass device and VCORE, not a drawn gain stage. Each run's operating point is checked to sit within 5 mV of its VCORE. The hand margins lie within [format %.1f $apart] degrees of the simulated ones. The hand crossovers lie within [format %.1f [expr {$handover_ratio * 100}]] % of the simulated ones at the hand-overs and within [format %.1f [expr {$ratio * 100}]] % anywhere, the largest differences falling at the ends of the up ramps. There the pass device is in its linear region and its own resistance is lowest, and the hand model leaves out the rail's 0.2 ohm and 0.5 nH in series with it."
+    say ""
+    set end [worst [lmap record $records {
+        if {[dict get $record point] ne "end"} continue
+        set record
+    }] crossover min]
+    set down [worst [lmap record $records {
+        if {[dict get $record point] ne "down"} continue
+        set record
+    }] crossover min]
+    set margin $tight
+    say "The phase margin is at least [format %.1f [dict get $margin margin]] degrees over every point, corner and load ([dict get $margin label] at [dict get $margin corner], [dict get $margin load]). The crossover is at least [format %.1f [expr {[dict get $least crossover] / 1e6}]] MHz at every hand-over at 10 mA. Away from the hand-over it is not: the pass device enters its linear region, its gm falls and its output conductance rises, and the crossover falls to [format %.1f [expr {[dict get $end crossover] / 1e6}]] MHz at the end of an up ramp ([dict get $end label] at [dict get $end corner], [dict get $end load]) and [format %.1f [expr {[dict get $down crossover] / 1e6}]] MHz at the start of a down move ([dict get $down label] at [dict get $down corner], [dict get $down load]). There the array is close to a closed switch and holds VCORE through its own resistance, so the plan's 80 MHz is taken to bind at the hand-over. The down move's tracking from such a point is what the project rows down_lag and down_slope of the down-move bench must show."
+    say ""
+    set buffers [lmap {array design} [dict get $ldo designs] {
+        format "%s %.0f ohm" [string toupper $array] [dict get $design buffer]
+    }]
+    choose "LDO bias" "M_SSF [significant [expr {$ssf_bias_a * 1e6}]] uA, gain stage [significant [expr {$stage_a * 1e6}]] uA, buffers [join [lmap {array design} [dict get $ldo designs] {format "%.0f uA" [expr {1e6 / ([dict get $design buffer] * $buffer_gm_per_a)}]}] { and }]" \
+        "phase margin at least [format %.1f [dict get $tight margin]] degrees against [significant [dict get $rows phase_margin min]]"
+    choose "LDO gate buffer" [join $buffers {, }] \
+        "crossover at least [format %.1f [expr {[dict get $least crossover] / 1e6}]] MHz at the hand-overs at 10 mA against [significant [expr {$crossover_min_hz / 1e6}]] MHz"
+    return $stage_a
 }
 
 # comparator
+
+# the tail of the input pair, its two folding branches and the second stage
+# with the Schmitt trigger
+proc lavs::comparator_current {} {
+    variable pair
+    variable comparator_stage_a
+    return [expr {4 * [dict get $pair current] + $comparator_stage_a}]
+}
+
+# The thresholds are a bias current of (VT ln 8 + beta VBE) / R in a
+# res_high_po section, so the resistors' corner cancels; beta puts the
+# voltage equal at the two ends of the temperature range.
+proc lavs::threshold_beta {cold hot cold_c hot_c} {
+    set rise [expr {([thermal_volts $hot_c] - [thermal_volts $cold_c]) * log(8)}]
+    set fall [expr {[dict get $cold v_be1] - [dict get $hot v_be1]}]
+    if {$fall <= 0} {
+        error "VBE does not fall with temperature, so no share of it flattens the thresholds"
+    }
+    return [expr {$rise / $fall}]
+}
+
+proc lavs::threshold_scale {device celsius typical beta} {
+    set here [expr {[thermal_volts $celsius] * log(8) + $beta * [dict get $device v_be1]}]
+    set there [expr {[thermal_volts 27] * log(8) + $beta * [dict get $typical v_be1]}]
+    return [expr {$here / $there}]
+}
 
 proc lavs::section_comparator {corners devices products widths contact ramp rows} {
     variable thresholds_v
     variable threshold_bias_a
     variable comparator_delay_s
     variable sequencer_delay_s
+    variable comparator_stage_a
     variable offset_3sigma_v
     variable overshoot_v
     variable pair_overdrive_v
     variable pair
     set delay [expr {$comparator_delay_s + $sequencer_delay_s}]
     set vth [dict get $thresholds_v vth]
+    set typical [dict get $devices tt_trim]
+    set beta [threshold_beta [dict get $devices tt_cold] [dict get $devices tt_hot] -40 125]
 
     say "## Comparator" ""
+    say "The comparator draws [significant [expr {[comparator_current] * 1e6}]] uA while a move runs: the input pair's tail at twice the [significant [expr {[dict get $pair current] * 1e6}]] uA of each input device, as much again in the two folding branches, and [significant [expr {$comparator_stage_a * 1e6}]] uA in the second stage and the Schmitt trigger. It draws nothing in hold."
+    say ""
+    say "Each threshold is a bias current of [significant [expr {$threshold_bias_a * 1e6}]] uA at tt and 27 C in a res_high_po section in series with one input. The current is (VT ln 8 + beta VBE) / R from the bias, with the same resistor type, so the threshold is (VT ln 8 + beta VBE) times a ratio of resistors and the passive corners cancel. beta = [format %.4f $beta] puts it equal at -40 C and 125 C (hand calculation on the simulated VBE of a pnp_05v5 at 1 uA, analysis/lavs/devices.sp)."
+    say ""
     set table {}
     foreach {name label} {vth "V_th, current mode" down "down-move trip above VD" delta "delta, end of up moves"} {
         set volts [dict get $thresholds_v $name]
-        lappend table [list $label "[mv $volts] mV" "[significant [expr {$threshold_bias_a * 1e6}]] uA" \
-            "[significant [expr {$volts / $threshold_bias_a / 1e3}]] kohm"]
+        set row [list $label "[mv $volts] mV" "[significant [expr {$volts / $threshold_bias_a / 1e3}]] kohm"]
+        foreach corner $corners {
+            set corner_name [dict get $corner name]
+            if {[is_main $corner_name]} {
+                set scale [threshold_scale [dict get $devices $corner_name] [dict get $corner temp] $typical $beta]
+                lappend row "[mv [expr {$volts * $scale}]] mV"
+            }
+        }
+        lappend table $row
     }
-    say "Each offset is a bias current in a res_high_po section in series with one input. Hand calculation."
+    set headings [list Threshold Value Resistor]
+    foreach corner $corners {
+        if {[is_main [dict get $corner name]]} {
+            lappend headings "At [dict get $corner name]"
+        }
+    }
+    say [table $headings $table]
     say ""
-    say [table {Threshold Value "Bias current" Resistor} $table]
-    say ""
-    say "The delay from T' crossing VS less V_th to the paused ramp is [significant [expr {$comparator_delay_s * 1e9}]] ns in the comparator and [significant [expr {$sequencer_delay_s * 1e9}]] ns in the sequencer, [significant [expr {$delay * 1e9}]] ns in all. The offset budget is [mv $offset_3sigma_v] mV at three sigma, the offset row's limit, and the loop's own overshoot at the pause is taken as [mv $overshoot_v] mV. T then stops at T_pause = VS - V_th + t_d s + offset, where s is the corner's trimmed slope from the ramp section. Reverse current flows only when T_pause rises above VS, and it is then that excess over the resistance of S, the pin-to-pin figure of the array being left from its sizing model (hand calculation)."
+    say "The delay from T' crossing VS less V_th to the paused ramp is [significant [expr {$comparator_delay_s * 1e9}]] ns in the comparator and [significant [expr {$sequencer_delay_s * 1e9}]] ns in the sequencer, [significant [expr {$delay * 1e9}]] ns in all. The offset budget is [mv $offset_3sigma_v] mV at three sigma, the offset row's limit, and the loop's own overshoot at the pause is taken as [mv $overshoot_v] mV. T then stops at T_pause = VS - V_th + t_d s + offset, where s is the corner's trimmed slope from the ramp section and V_th the corner's threshold above. Reverse current flows only when T_pause rises above VS, and it is then that excess over the resistance of S, the pin-to-pin figure of the array being left from its sizing model (hand calculation)."
     say ""
 
     set table {}
     set caught {}
+    set margins {}
     foreach record [dict get $ramp records] {
         set name [dict get $record corner]
         if {![is_main $name]} {
             continue
         }
+        set corner [find_corner $corners $name]
         set device [dict get $devices $name]
+        set threshold [expr {$vth * [threshold_scale $device [dict get $corner temp] $typical $beta]}]
         set slope [expr {1e9 / [dict get $record slope]}]
         set fault [expr {[dict get $device v_pair] - [dict get $device v_pair_wide]}]
-        set margin [pause_margin $vth $delay $slope $offset_3sigma_v $overshoot_v]
-        set fault_margin [pause_margin $vth $delay $slope $fault $overshoot_v]
+        set margin [pause_margin $threshold $delay $slope $offset_3sigma_v $overshoot_v]
+        lappend margins [dict create corner $name value $margin]
+        set fault_margin [pause_margin $threshold $delay $slope $fault $overshoot_v]
         foreach rail {vl vm} {
             set ohm [pswitch::pin_resistance [dict get $products $name [pswitch::product_name $rail nominal]] \
                 $contact [dict get $widths $rail]]
@@ -995,20 +1169,24 @@ proc lavs::section_comparator {corners devices products widths contact ramp rows
             if {$fault_reverse * 1e3 > [dict get $rows reverse max]} {
                 lappend caught "$name with S = [string toupper $rail]"
             }
-            lappend table [list $name [string toupper $rail] [format %.2f $ohm] [format %.1f [expr {$delay * $slope * 1e3}]] \
+            lappend table [list $name [string toupper $rail] [format %.2f $ohm] [format %.1f [expr {$threshold * 1e3}]] \
+                [format %.1f [expr {$delay * $slope * 1e3}]] \
                 [format %.1f [expr {$margin * 1e3}]] [format %.2f [expr {$reverse * 1e3}]] \
                 [format %.1f [expr {$fault * 1e3}]] [format %.1f [expr {$fault_margin * 1e3}]] \
                 [format %.1f [expr {$fault_reverse * 1e3}]]]
         }
     }
-    say [table {Corner S "S ohm" "Overrun mV" "Margin mV" "Reverse mA" "Fault offset mV" "Margin with fault mV" "Reverse with fault mA"} $table]
+    set least [worst $margins value min]
+    choose "comparator thresholds" "V_th [mv $vth] mV, [mv [dict get $thresholds_v down]] mV and delta [mv [dict get $thresholds_v delta]] mV from [significant [expr {$threshold_bias_a * 1e6}]] uA" \
+        "pause margin at least [format %.1f [expr {[dict get $least value] * 1e3}]] mV at [dict get $least corner] with a late three-sigma offset, so no reverse current against [significant [dict get $rows reverse max]] mA"
+    say [table {Corner S "S ohm" "V_th mV" "Overrun mV" "Margin mV" "Reverse mA" "Fault offset mV" "Margin with fault mV" "Reverse with fault mA"} $table]
     say ""
     set tt [dict get $devices tt]
     set efficiency [expr {0.01 / ([dict get $tt v_pair_step] - [dict get $tt v_pair])}]
     set square [expr {2 * (1 - sqrt(3.0 / 4)) / $efficiency}]
     set weak [expr {log(4.0 / 3) / $efficiency}]
     set simulated [expr {[dict get $tt v_pair] - [dict get $tt v_pair_wide]}]
-    say "The margin column takes the full late offset of [mv $offset_3sigma_v] mV, so no reverse current flows at any main corner with a three-sigma part. The fault column is the planted fault comparator_input_wide, the input device widened by a third. Its offset is the simulated difference in gate voltage between an nfet_01v8 of three fingers of [dict get $pair finger_um] um by [dict get $pair length_um] um and the same device with a fourth finger, diode connected at the same [significant [expr {[dict get $pair current] * 1e6}]] uA. At tt the device's gm/I is [format %.1f $efficiency] per volt (from a second run at 1 % more current), an effective overdrive 2 I / gm of [mv [expr {2 / $efficiency}]] mV against the plan's [mv $pair_overdrive_v] mV. In a hand calculation the third more width moves the gate by [mv $square] mV under the square law and [mv $weak] mV in weak inversion, and the simulation gives [mv $simulated] mV. With the fault the reverse row fails at [join $caught {, }], so the fault is caught."
+    say "The margin column takes the full late offset of [mv $offset_3sigma_v] mV. The fault column is the planted fault comparator_input_wide, the input device widened by a third. Its offset is the simulated difference in gate voltage between an nfet_01v8 of three fingers of [dict get $pair finger_um] um by [dict get $pair length_um] um and the same device with a fourth finger, diode connected at the same [significant [expr {[dict get $pair current] * 1e6}]] uA. At tt the device's gm/I is [format %.1f $efficiency] per volt (from a second run at 1 % more current), an effective overdrive 2 I / gm of [mv [expr {2 / $efficiency}]] mV against the plan's [mv $pair_overdrive_v] mV. In a hand calculation the third more width moves the gate by [mv $square] mV under the square law and [mv $weak] mV in weak inversion, and the simulation gives [mv $simulated] mV. With the fault the reverse row fails at [join $caught {, }], so the fault is caught."
     say ""
     set bounds [dict create name bounds min [expr {min($square, $weak) * 0.9e3}] max [expr {max($square, $weak) * 1.1e3}]]
     verdict "fault offset at tt against its hand bounds, 10 % wide (simulation, mV)" [expr {$simulated * 1e3}] $bounds
@@ -1081,78 +1259,95 @@ proc lavs::section_hold {corners devices ramp pulldown rows} {
     say "The total is [format %.2f [expr {$total * 1e6}]] uA against the iq row's [significant [dict get $rows iq max]] uA, and the bias's share is [format %.2f [expr {$bias * 1e6}]] uA. A pfet_01v8 of L 0.15 um passes [significant [expr {$p15 * 1e9}]] nA per um at ff_hot with VDDC across it, so the sequencer's [expr {$logic_gates}] gates alone would take [format %.1f [expr {$logic_gates * $logic_pfet_um * $p15 * 1e6}]] uA with such pfets, and a driver pfet of 100 um would take [format %.1f [expr {100 * $p15 * 1e6}]] uA. Every pfet that is off in hold is therefore drawn at L 0.25 um or longer ([significant [expr {$p25 * 1e12}]] pA per um at L 0.25 um, [significant [expr {$p50 * 1e12}]] pA per um at L 0.5 um)."
     say ""
     verdict "iq at ff_hot (hand, uA)" [expr {$total * 1e6}] [dict get $rows iq]
+    choose "hold current" "bias [format %.2f [expr {$bias * 1e6}]] uA, [format %.2f [expr {$total * 1e6}]] uA in all at ff_hot" \
+        "against [significant [dict get $rows iq max]] uA"
     return [dict create total $total bias $bias]
 }
 
 # energy per move
 
-proc lavs::section_energy {corners devices widths pulldown designs ramp rows paper} {
-    variable nominal
+proc lavs::section_energy {corners devices widths pulldown ldo ramp stage_a rows paper} {
     variable device_width_um
     variable ssf_bias_a
-    variable stage_bias_a
-    variable comparator_bias_a
     variable buffer_gm_per_a
-    set corner [find_corner $corners tt]
-    set vddc [dict get $corner vdd]
-    set ohm [dict get [lsearch -inline -index 1 [dict get $pulldown records] tt] ohm]
-    set slope [expr {[dict get [lsearch -inline -index 1 [dict get $ramp records] tt] slope] * 1e-9}]
-    set charge_per_um [expr {[dict get $devices tt q_gate15] / $device_width_um}]
-    set dac [dict get [lsearch -inline -index 1 [dict get $ramp records] tt] current]
-
     set table {}
     set records {}
-    foreach {from to} {vl vm vm vh vl vh vm vl vh vm vh vl} {
-        set start [dict get $nominal $from]
-        set end [dict get $nominal $to]
-        set ramp_s [expr {abs($end - $start) * $slope}]
-        set up [expr {$end > $start}]
-        set held [expr {$up ? 100e-9 + 500e-9 : 200e-9}]
-        set after [expr {$up ? 120e-9 : 20e-9}]
-        set duration [expr {$held + $ramp_s + $after}]
-        set squares [expr {($start * $start + $start * $end + $end * $end) / 3.0}]
-        set bleed [expr {($start * $start * $held + $squares * $ramp_s + $end * $end * $after) / $ohm}]
-        set pass [expr {$up ? $to : $from}]
-        set buffer [expr {1 / ([dict get $designs [expr {$pass eq "vl" ? "vm" : $pass}] buffer] * $buffer_gm_per_a)}]
-        set control [expr {($ssf_bias_a + $stage_bias_a + $comparator_bias_a + $buffer + $dac) * $vddc * $duration}]
-        set gate [expr {$charge_per_um * [dict get $widths $from] * 1000 * $vddc}]
-        set total [expr {$bleed + $control + $gate}]
-        lappend records [dict create move "[string toupper $from] to [string toupper $to]" total $total]
-        lappend table [list "[string toupper $from] to [string toupper $to]" [format %.0f [expr {$duration * 1e9}]] \
-            [format %.0f [expr {$bleed * 1e12}]] [format %.0f [expr {$control * 1e12}]] \
-            [format %.0f [expr {$gate * 1e12}]] [format %.0f [expr {$total * 1e12}]]]
+    foreach corner $corners {
+        set name [dict get $corner name]
+        if {![is_main $name]} {
+            continue
+        }
+        set vddc [dict get $corner vdd]
+        set ohm [path_ohm $pulldown $name]
+        set record [lsearch -inline -index 1 [dict get $ramp records] $name]
+        set slope [expr {[dict get $record slope] * 1e-9}]
+        set charge_per_um [expr {[dict get $devices $name q_gate15] / $device_width_um}]
+        foreach {from to} {vl vm vm vh vl vh vm vl vh vm vh vl} {
+            set start [rail_volts $corner $from]
+            set end [rail_volts $corner $to]
+            set ramp_s [expr {abs($end - $start) * $slope}]
+            set up [expr {$end > $start}]
+            set held [expr {$up ? 100e-9 + 500e-9 : 200e-9}]
+            set after [expr {$up ? 120e-9 : 20e-9}]
+            set duration [expr {$held + $ramp_s + $after}]
+            set squares [expr {($start * $start + $start * $end + $end * $end) / 3.0}]
+            set bleed [expr {($start * $start * $held + $squares * $ramp_s + $end * $end * $after) / $ohm}]
+            set pass [expr {$up ? $to : $from}]
+            set buffer [expr {1 / ([dict get $ldo designs $pass buffer] * $buffer_gm_per_a)}]
+            set control [expr {($ssf_bias_a + $stage_a + [comparator_current] + $buffer + [dict get $record current]) * $vddc * $duration}]
+            set gate [expr {$charge_per_um * [dict get $widths $from] * 1000 * $vddc}]
+            set total [expr {$bleed + $control + $gate}]
+            set move "[string toupper $from] to [string toupper $to]"
+            lappend records [dict create move $move corner $name total $total]
+            lappend table [list $move $name [format %.0f [expr {$duration * 1e9}]] \
+                [format %.0f [expr {$bleed * 1e12}]] [format %.0f [expr {$control * 1e12}]] \
+                [format %.0f [expr {$gate * 1e12}]] [format %.0f [expr {$total * 1e12}]]]
+        }
     }
     set largest [worst $records total max]
     say "## Energy per move" ""
-    say "The energy row counts what the control circuits draw from VDDC during a move, less the hold power, and what the pull-down path takes from VCORE. At tt the move lasts its prepare (100 ns up, at most 200 ns down), the release (500 ns, up moves only), the ramp at the trimmed slope and the tail (120 ns up). The bleed is VCORE squared over the path's resistance ([format %.0f $ohm] ohm), the control current is M_SSF, the gain stage, the comparator, the gate buffer and IRAMP, and turning S off draws its gate charge from VDDC (simulated charge per um, VSS to VDDC). Hand calculation."
+    say "The energy row counts what the control circuits draw from VDDC during a move, less the hold power, and what the pull-down path takes from VCORE. A move lasts its prepare (100 ns up, at most 200 ns down), the release (500 ns, up moves only), the ramp at the corner's trimmed slope and the tail (120 ns up, 20 ns to land a down move). The bleed is VCORE squared over the path's resistance at the corner. The control current is M_SSF, the gain stage, the comparator, the gate buffer of the pass array and IRAMP, from the LDO, comparator and ramp sections. Turning S off draws its gate charge from VDDC (simulated charge per um from VSS to VDDC, analysis/lavs/devices.sp). Hand calculation at each main corner with its rails."
     say ""
-    say [table {Move "Duration ns" "Bleed pJ" "Control pJ" "Gate of S pJ" "Total pJ"} $table]
+    say [table {Move Corner "Duration ns" "Bleed pJ" "Control pJ" "Gate of S pJ" "Total pJ"} $table]
     say ""
-    say "The largest, [format %.0f [expr {[dict get $largest total] * 1e12}]] pJ for [dict get $largest move], is about [format %.0f [expr {[dict get $largest total] / ([dict get $rows energy max] * 1e-12)}]] times the energy row's [significant [dict get $rows energy max]] pJ, and the bleed is most of it. The reference design spends [significant [expr {[dict get $paper energy_j] * 1e12}]] pJ a transition with no bleed and a transition of under 100 ns. The energy row is a stretch row and cannot be met with the bleed that the loop's phase margin and the hand-over need. Scaling the bleed with the pass current is the plan's named route to a smaller figure."
+    say "The largest, [format %.0f [expr {[dict get $largest total] * 1e12}]] pJ for [dict get $largest move] at [dict get $largest corner], is about [format %.0f [expr {[dict get $largest total] / ([dict get $rows energy max] * 1e-12)}]] times the energy row's [significant [dict get $rows energy max]] pJ, and the bleed is most of it. The reference design spends [significant [expr {[dict get $paper energy_j] * 1e12}]] pJ a transition of under 100 ns with no bleed. The energy row is a stretch row and cannot be met with the plan's bleed of at least 2 mA for the whole move. The plan names the route to a smaller figure: scaling the gain stage with a replica of the pass current, which would remove most of the bleed, where the loop and hand-over benches show the same margins."
     say ""
-    verdict "energy, largest move at tt (hand, pJ)" [expr {[dict get $largest total] * 1e12}] [dict get $rows energy] 0
+    verdict "energy, largest move at the main corners (hand, pJ)" [expr {[dict get $largest total] * 1e12}] [dict get $rows energy] 0
 }
 
 # area
 
-proc lavs::section_area {ramp pulldown rows} {
+# MIM sites of an array of units with a dummy ring, close to square
+proc lavs::mim_sites {units} {
+    set columns [expr {int(ceil(sqrt($units)))}]
+    set rows [expr {int(ceil(double($units) / $columns))}]
+    return [expr {($columns + 2) * ($rows + 2)}]
+}
+
+proc lavs::section_area {ramp pulldown ldo rows} {
     variable array_area_um2
     variable cramp_units
     variable mim_side_um
     variable pulldown_sections
     variable resistor_width_um
+    variable well_filter
     set unit [dict get $ramp unit]
     set site [expr {($mim_side_um + 1.0) ** 2}]
     set cramp_sites [expr {($cramp_units / 2 + 2) * (2 + 2)}]
-    set filter_units [expr {ceil(10e-12 / $unit)}]
-    set filter_sites [expr {ceil(sqrt($filter_units) + 2) ** 2}]
+    set filter_units [expr {int(ceil([dict get $well_filter farad] / $unit))}]
+    set stage_f 0
+    dict for {array design} [dict get $ldo designs] {
+        set stage_f [expr {$stage_f + [lindex [stage_values $design] 1]}]
+    }
+    set stage_units [expr {int(ceil($stage_f / $unit))}]
     set pd [expr {$pulldown_sections * ($resistor_width_um + 1.5) * ([dict get $pulldown length] + 2.0)}]
     set edge 155.0
     set items [list \
         "switch arrays as drawn" [expr {[dict get $array_area_um2 vl] + [dict get $array_area_um2 vm] + [dict get $array_area_um2 vh]}] "drawn (doc/pswitch.md)" \
         "20 um between the arrays and the control blocks" [expr {20 * $edge}] "along about $edge um of array edge" \
         "CRAMP, $cramp_units units with a dummy ring" [expr {$cramp_sites * $site}] "MIM sites of [format %.0f $site] um2" \
-        "well filter capacitor, 10 pF" [expr {$filter_sites * $site}] "[format %.0f $filter_units] MIM units with a dummy ring" \
+        "well filter capacitor, [significant [expr {[dict get $well_filter farad] * 1e12}]] pF" [expr {[mim_sites $filter_units] * $site}] "$filter_units MIM units with a dummy ring" \
+        "LDO integrating capacitors, [significant [expr {$stage_f * 1e12}]] pF for the two arrays" [expr {[mim_sites $stage_units] * $site}] "$stage_units MIM units with a dummy ring" \
         "R_PD" $pd "drawn sections with spacing" \
         "comparator" 1200 "allowance" \
         "LDO gain stage, buffer and replicas" 1500 "allowance" \
@@ -1162,9 +1357,13 @@ proc lavs::section_area {ramp pulldown rows} {
         "sequencer and power-on reset" 950 "allowance" \
     ]
     set total 0
+    set blocks 0
     set table {}
     foreach {label area source} $items {
         set total [expr {$total + $area}]
+        if {$source eq "allowance"} {
+            set blocks [expr {$blocks + $area}]
+        }
         lappend table [list $label [format %.0f $area] $source]
     }
     set routed [expr {$total * 1.2}]
@@ -1173,7 +1372,7 @@ proc lavs::section_area {ramp pulldown rows} {
     say ""
     say [table {Item "um2" Source} $table]
     say ""
-    say "The sum is [format %.0f $total] um2, and [format %.0f $routed] um2 with routing, against the area row's [format %.0f [dict get $rows area max]] um2. This is an estimate, not a drawn figure."
+    say "The sum is [format %.0f $total] um2, and [format %.0f $routed] um2 with routing, against the area row's [format %.0f [dict get $rows area max]] um2. This is an estimate, not a drawn figure. The well filter and the integrating capacitors need no matching and could be drawn over the control blocks, which would save at most the blocks' allowances ([format %.0f $blocks] um2) and still leave [format %.0f [expr {($total - $blocks) * 1.2}]] um2 with routing."
     say ""
     verdict "area estimate (um2)" $routed [dict get $rows area] 0
 }
@@ -1210,6 +1409,7 @@ proc lavs::summary {} {
 proc lavs::main {arguments} {
     variable root
     variable text {}
+    variable chosen {}
     variable checks {}
     set jobs 4
     set output [file join $root doc analysis.md]
@@ -1265,9 +1465,9 @@ proc lavs::main {arguments} {
     dict for {name values} [simulate $folder $runs {i_low i_high t_fall} $jobs] {
         dict set simulated [string range $name 9 end] $values
     }
-    set operating [simulate $folder [ldo_runs $corners $widths $pulldown] {v_gate gm c_gate gds c_drain} $jobs]
-    set designs [ldo_design $corners $widths $devices $pulldown $operating]
-    set loops [simulate $folder [loop_runs $corners $widths $pulldown $designs] {crossover_hz phase_margin_deg} $jobs]
+    set operating [simulate $folder [ldo_runs $corners $widths $pulldown] {v_gate v_core gm c_gate gds c_drain} $jobs]
+    set ldo [ldo_design $corners $widths $devices $pulldown $operating]
+    set loops [simulate $folder [loop_runs $corners $widths $pulldown $ldo] {crossover_hz phase_margin_deg v_core} $jobs]
 
     set paper [section_paper]
     section_switch $corners $devices $products $widths $contact $rows
@@ -1282,14 +1482,16 @@ proc lavs::main {arguments} {
     set ramps [simulate $folder $runs {ramp_s half_s} $jobs]
     report_ramp $ramp $ramps
     report_pulldown $pulldown $simulated $rows
-    report_ldo $designs $loops $rows
+    set stage_a [report_ldo $corners $devices $ldo $loops $rows]
     section_comparator $corners $devices $products $widths $contact $ramp $rows
     section_hold $corners $devices $ramp $pulldown $rows
-    section_energy $corners $devices $widths $pulldown $designs $ramp $rows $paper
-    section_area $ramp $pulldown $rows
+    section_energy $corners $devices $widths $pulldown $ldo $ramp $stage_a $rows $paper
+    section_area $ramp $pulldown $ldo $rows
     set misses [summary]
 
-    set body "# Hand analysis\n\nGenerated by analysis/lavs.tcl from the locked limits in signoff/ and its own ngspice runs (analysis/lavs/*.sp, one thread a run, each run in its own folder under build/analysis/lavs). Do not edit.\n\n[join $text \n]"
+    variable chosen
+    set sizes [table {Item Chosen "Against its row"} $chosen]
+    set body "# Hand analysis\n\nGenerated by analysis/lavs.tcl from the locked limits in signoff/ and its own ngspice runs (analysis/lavs/*.sp, one thread a run, each run in its own folder under build/analysis/lavs). Do not edit.\n\nThe sizes chosen here, each against the row that bounds it, are below. The sections after it give the reasons and the runs.\n\n$sizes\n\n[join $text \n]"
     puts -nonewline $body
     pswitch::write_file $output $body
     if {[llength $misses]} {

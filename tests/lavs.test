@@ -167,6 +167,50 @@ test lavs-ramp-2 {with a flat resistor, 29.6 mV of PTAT rise over 300 mV of VBE 
     format %.4f $beta
 } -result 0.0986
 
+# comparator thresholds
+
+test lavs-threshold-1 {29.6 mV of PTAT rise over 300 mV of VBE fall is 0.0986} -body {
+    format %.4f [lavs::threshold_beta {v_be1 0.85} {v_be1 0.55} -40 125]
+} -result 0.0986
+
+test lavs-threshold-2 {a VBE that rises with temperature fails} -body {
+    lavs::threshold_beta {v_be1 0.55} {v_be1 0.85} -40 125
+} -returnCodes error -result {VBE does not fall with temperature, so no share of it flattens the thresholds}
+
+test lavs-threshold-3 {the typical device at 27 C scales by one} -body {
+    format %.6f [lavs::threshold_scale {v_be1 0.7} 27 {v_be1 0.7} 0.09]
+} -result 1.000000
+
+# loop operating points
+
+set ff_cold {name ff_cold process ff vdd 1.89 temp -40 res low cap low vl 1.26 vm 1.575}
+
+test lavs-point-1 {a hand-over sits on the rail being left} -body {
+    lavs::case_vcore $ff_cold {array vh off {vm vl} point handover from vm}
+} -result 1.575
+
+test lavs-point-2 {the end of a ramp to VH sits delta below VDDC} -body {
+    format %.3f [lavs::case_vcore $ff_cold {array vh off {vm vl} point end from vh}]
+} -result 1.760
+
+test lavs-point-3 {a down move from VM starts 100 mV below VM} -body {
+    format %.3f [lavs::case_vcore $ff_cold {array vm off {vl vh} point down from vm}]
+} -result 1.475
+
+test lavs-point-4 {an unknown point fails} -body {
+    lavs::case_vcore $ff_cold {array vm off {vl vh} point middle from vm}
+} -returnCodes error -result {unknown operating point middle}
+
+# area
+
+test lavs-area-1 {eight units take a ring of sixteen dummies around nine sites} -body {
+    lavs::mim_sites 8
+} -result 25
+
+test lavs-area-2 {49 units take 81 sites} -body {
+    lavs::mim_sites 49
+} -result 81
+
 # report tables
 
 test lavs-table-1 {a row with a missing cell fails} -body {

@@ -33,6 +33,7 @@ cstage integrator 0 {c_stage}
 rleak stage 0 1e9
 ebuffer buffer 0 stage 0 1
 rbuffer buffer gate {r_buffer}
+.nodeset v(gate)={vgate} v(stage)={vgate} v(buffer)={vgate} v(core)={vcore}
 
 .control
 ac dec 40 100k 10g

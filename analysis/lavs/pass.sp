@@ -1,13 +1,15 @@
 * pass device at the hand-over: operating point, gm and capacitances
 .include header.spice
 
-* the gate is servoed so that the array carries ipass with VCORE at vcore
+* the gate is servoed so that the array carries ipass with VCORE at vcore;
+* the servo has a second solution far below VSS, which the nodeset avoids
 vrail rail 0 {vrail}
 vwell well 0 {vwell}
 xpass core gate rail well sky130_fd_pr__pfet_01v8 w={finger} l=0.15 m={fingers}
 ipass core 0 {ipass}
 vset set 0 {vcore}
 egate gate 0 core set 1000
+.nodeset v(gate)={vwell/2} v(core)={vcore}
 
 * a copy at the servo's gate voltage, for the small-signal figures
 vgate_copy gate_copy 0 dc 0 ac 1
