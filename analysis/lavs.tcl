@@ -17,7 +17,7 @@ namespace eval lavs {
 
     # Quelen and others, ESSCIRC 2018, sections II.A, II.C and III
     variable paper {
-        power_w 300e-6 transition_s 100e-9 hold_w 32e-6
+        power_w 300e-6 transition_s 100e-9
         load_f 400e-12 discharge_s 100e-9 high_v 1.0 low_v 0.5
     }
 
@@ -380,10 +380,6 @@ proc lavs::section_length {device ohm} {
         error "a section of [format %.1f $ohm] ohm is below the resistor's head resistance"
     }
     return [expr {($ohm - $head) / $body}]
-}
-
-proc lavs::mim_unit_f {device} {
-    return [dict get $device c_mim]
 }
 
 # report text
@@ -811,6 +807,14 @@ proc lavs::case_vcore {corner case} {
     error "unknown operating point [dict get $case point]"
 }
 
+# an operating point must sit on its VCORE within 5 mV, with the gate
+# between VSS and VDDC; anything else is a false solution of the deck
+proc lavs::settled {what vcore target gate vdd} {
+    if {abs($vcore - $target) > 0.005 || $gate < 0 || $gate > $vdd} {
+        error "$what: the operating point sits at VCORE [format %.4f $vcore] V with the gate at [format %.4f $gate] V, not at VCORE $target V"
+    }
+}
+
 proc lavs::path_ohm {pulldown name} {
     return [dict get [lsearch -inline -index 1 [dict get $pulldown records] $name] ohm]
 }
@@ -852,9 +856,8 @@ proc lavs::ldo_design {corners widths devices pulldown operating} {
             foreach load {none full} {
                 set point [dict get $operating pass_${label}_${name}_$load]
                 set vcore [case_vcore $corner $case]
-                if {abs([dict get $point v_core] - $vcore) > 0.005 || [dict get $point v_gate] > [dict get $corner vdd]} {
-                    error "pass device for $label at $name, $load: the servo settled at VCORE [dict get $point v_core] V and gate [dict get $point v_gate] V"
-                }
+                settled "pass device for $label at $name, $load" [dict get $point v_core] $vcore \
+                    [dict get $point v_gate] [dict get $corner vdd]
                 dict set conditions $label $name $load [dict create \
                     gm [dict get $point gm] gds [dict get $point gds] gate [dict get $point c_gate] \
                     v_gate [dict get $point v_gate] \
@@ -999,9 +1002,8 @@ proc lavs::report_ldo {corners devices ldo simulated rows} {
                 set loop [dict get $loads $load]
                 set sim [dict get $simulated loop_${label}_${name}_$load]
                 set vcore [case_vcore [find_corner $corners $name] $case]
-                if {abs([dict get $sim v_core] - $vcore) > 0.005} {
-                    error "loop $label at $name, $load: the operating point sits at [format %.3f [dict get $sim v_core]] V, not $vcore V"
-                }
+                settled "loop $label at $name, $load" [dict get $sim v_core] $vcore \
+                    [dict get $sim v_gate] [dict get [find_corner $corners $name] vdd]
                 set record [dict create label $label corner $name load [expr {$load eq "full" ? "10 mA" : "0"}] \
                     point [dict get $case point] hand_crossover [dict get $loop crossover] hand_margin [dict get $loop margin] \
                     crossover [dict get $sim crossover_hz] margin [dict get $sim phase_margin_deg] \
@@ -1344,7 +1346,7 @@ proc lavs::section_area {ramp pulldown ldo rows} {
     set edge 155.0
     set items [list \
         "switch arrays as drawn" [expr {[dict get $array_area_um2 vl] + [dict get $array_area_um2 vm] + [dict get $array_area_um2 vh]}] "drawn (doc/pswitch.md)" \
-        "20 um between the arrays and the control blocks" [expr {20 * $edge}] "along about $edge um of array edge" \
+        "20 um between the arrays and the control blocks" [expr {20 * $edge}] "allowance of $edge um of array edge" \
         "CRAMP, $cramp_units units with a dummy ring" [expr {$cramp_sites * $site}] "MIM sites of [format %.0f $site] um2" \
         "well filter capacitor, [significant [expr {[dict get $well_filter farad] * 1e12}]] pF" [expr {[mim_sites $filter_units] * $site}] "$filter_units MIM units with a dummy ring" \
         "LDO integrating capacitors, [significant [expr {$stage_f * 1e12}]] pF for the two arrays" [expr {[mim_sites $stage_units] * $site}] "$stage_units MIM units with a dummy ring" \
@@ -1467,7 +1469,7 @@ proc lavs::main {arguments} {
     }
     set operating [simulate $folder [ldo_runs $corners $widths $pulldown] {v_gate v_core gm c_gate gds c_drain} $jobs]
     set ldo [ldo_design $corners $widths $devices $pulldown $operating]
-    set loops [simulate $folder [loop_runs $corners $widths $pulldown $ldo] {crossover_hz phase_margin_deg v_core} $jobs]
+    set loops [simulate $folder [loop_runs $corners $widths $pulldown $ldo] {crossover_hz phase_margin_deg v_core v_gate} $jobs]
 
     set paper [section_paper]
     section_switch $corners $devices $products $widths $contact $rows

@@ -113,7 +113,8 @@ First review
      - blocks pswitch_ron
      - Each array is sized at its worst corner and at the split state, with
        0.3 ohm for its own straps and the contact resistance counted. The VL
-       array is 12.8 mm and extracts to at most 3.82 ohm pin to pin.
+       array is 12.8 mm and extracts to at most 3.82 ohm pin to pin
+       (doc/pswitch.md, signoff in CI on commit c5ce866).
      - ``pswitch_ron`` at the seven corners and the fault
        ``switch_quarter``. doc/analysis.md, section "Switch arrays".
    * - 8
@@ -123,7 +124,8 @@ First review
      - Each array is sized at its own worst corner of the seven, which is
        ss_cold for VL and VM and ss_hot for VH, and the drop is measured at
        the selector's rail pin. The VH array is 0.88 mm and extracts to at
-       most 5.82 ohm against its 6.8 ohm budget.
+       most 5.82 ohm against its 6.8 ohm budget (doc/pswitch.md, the same
+       run).
      - ``pswitch_vh_ron`` and ``pswitch_vm_ron`` at the seven corners, and
        ``unbuilt:bench:hold`` (drop row). doc/analysis.md, section "Switch
        arrays".
@@ -212,7 +214,8 @@ finding 12a.
        has 5.1 ohm of channel and misses 4.5 ohm.
      - blocks drop
      - The arrays are sized at the split state, VL at 12.8 mm and VM at
-       1.68 mm, which extract to 3.82 and 4.91 ohm at ss_cold. The hold and
+       1.68 mm, which extract to 3.82 and 4.91 ohm at ss_cold
+       (doc/pswitch.md, signoff in CI on commit c5ce866). The hold and
        move benches also run with the rails at independent extremes as
        crossings.
      - ``pswitch_ron_split``, ``pswitch_vm_ron_split`` and

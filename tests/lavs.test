@@ -75,6 +75,10 @@ test lavs-paper-3 {the same discharge as RC ln 2 needs 360.7 ohm} -body {
     format %.1f [lavs::pulldown_time_constant 400e-12 1.0 0.5 100e-9]
 } -result 360.7
 
+test lavs-paper-5 {a constant-current discharge to zero volts fails} -body {
+    lavs::pulldown_constant_current 400e-12 1.0 0 100e-9
+} -returnCodes error -result {the discharge must fall to a positive lower voltage}
+
 test lavs-paper-4 {a discharge to a higher voltage fails} -body {
     lavs::pulldown_time_constant 400e-12 0.5 1.0 100e-9
 } -returnCodes error -result {the discharge must fall to a positive lower voltage}
@@ -102,6 +106,15 @@ test lavs-trim-4 {a factor just past the top of the range fails} -body {
 test lavs-trim-5 {a factor just under the bottom of the range fails} -body {
     lavs::trim_code 0.70 [lavs::trim_range {1.0 1.29 0.747} 4 0.02]
 } -returnCodes error -result {factor 0.700 lies outside the trim range}
+
+test lavs-trim-6 {code 15 of the range is its top} -body {
+    format %.3f [lavs::trim_factor 15 [lavs::trim_range {1.0 1.29 0.747} 4 0.02]]
+} -result 1.310
+
+# kT/q at 27 C is 25.86 mV
+test lavs-thermal-1 {the thermal voltage at 27 C} -body {
+    format %.2f [expr {[lavs::thermal_volts 27] * 1e3}]
+} -result 25.86
 
 # pull-down path
 
@@ -200,6 +213,26 @@ test lavs-point-3 {a down move from VM starts 100 mV below VM} -body {
 test lavs-point-4 {an unknown point fails} -body {
     lavs::case_vcore $ff_cold {array vm off {vl vh} point middle from vm}
 } -returnCodes error -result {unknown operating point middle}
+
+test lavs-point-5 {an operating point 4.9 mV off its VCORE passes} -body {
+    lavs::settled case 1.2049 1.2 0.6 1.8
+} -result {}
+
+test lavs-point-6 {an operating point 5.1 mV above its VCORE fails} -body {
+    lavs::settled case 1.2051 1.2 0.6 1.8
+} -returnCodes error -match glob -result {case: the operating point sits at VCORE 1.2051 V*}
+
+test lavs-point-7 {an operating point 5.1 mV below its VCORE fails} -body {
+    lavs::settled case 1.1949 1.2 0.6 1.8
+} -returnCodes error -match glob -result {case: the operating point sits at VCORE 1.1949 V*}
+
+test lavs-point-8 {a gate below VSS is a false solution} -body {
+    lavs::settled case 1.2 1.2 -55.3 1.8
+} -returnCodes error -match glob -result {*gate at -55.3000 V*}
+
+test lavs-point-9 {a gate above VDDC is a false solution} -body {
+    lavs::settled case 1.2 1.2 1.81 1.8
+} -returnCodes error -match glob -result {*gate at 1.8100 V*}
 
 # area
 

@@ -75,4 +75,8 @@ test limits-row-6 {a row's corners are read} -body {
     dict get [limits::row [file join $root signoff selector.limits.toml] slope] corners
 } -result {tt ss_hot ff_cold}
 
+test limits-row-7 {corners given as one string fail} -body {
+    limits::row [case limits row_corners_text.toml] slope
+} -returnCodes error -match glob -result {*row slope: corners must be a list, not a string}
+
 cleanupTests

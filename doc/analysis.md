@@ -232,7 +232,7 @@ The selector's area is estimated from the drawn arrays and allowances for the bl
 | Item | um2 | Source |
 | --- | --- | --- |
 | switch arrays as drawn | 10878 | drawn (doc/pswitch.md) |
-| 20 um between the arrays and the control blocks | 3100 | along about 155.0 um of array edge |
+| 20 um between the arrays and the control blocks | 3100 | allowance of 155.0 um of array edge |
 | CRAMP, 8 units with a dummy ring | 2904 | MIM sites of 121 um2 |
 | well filter capacitor, 10.0 pF | 9801 | 49 MIM units with a dummy ring |
 | LDO integrating capacitors, 5.52 pF for the two arrays | 6776 | 27 MIM units with a dummy ring |
