@@ -5,9 +5,10 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 SIGNOFF_CONFIGS := signoff/primitives.toml
 
 SWITCHES := fr_pswitch_vl fr_pswitch_vm fr_pswitch_vh
-CELLS := $(SWITCHES)
+CELLS := $(SWITCHES) fr_diffpair fr_mirror
 LAYOUTS := $(CELLS:%=build/layout/%.gds)
-GENERATORS := layout/build.tcl layout/draw.tcl layout/ring.tcl layout/pswitch.tcl layout/instances.tcl
+GENERATORS := layout/build.tcl layout/draw.tcl layout/ring.tcl layout/pswitch.tcl layout/fingers.tcl \
+	layout/diffpair.tcl layout/mirror.tcl layout/instances.tcl
 
 .PHONY: all layout analysis test unit signoff clean
 

@@ -26,7 +26,12 @@ namespace eval lavs {
     variable resistor_width_um 5.73
     variable resistor_length_um 20
     variable mim_side_um 10
-    variable pair {current 20e-6 finger_um 1 length_um 0.5}
+    variable pair_current_a 20e-6
+    variable mirror_input_a 5e-6
+    variable mirror_unit_fingers 2
+    variable cascode_bias {finger_um 1 length_um 4}
+    variable mirror_mismatch_share [expr {2.0 / 3}]
+    variable mirror_agreement {0.67 1.5}
 
     # ramp
     variable cramp_units 8
@@ -61,6 +66,7 @@ namespace eval lavs {
     variable offset_3sigma_v 0.005
     variable overshoot_v 0.002
     variable pair_overdrive_v 0.150
+    variable pair_mismatch_share [expr {2.0 / 3}]
     variable comparator_stage_a 20e-6
 
     # hold-mode budget at ff_hot
@@ -328,7 +334,7 @@ proc lavs::table {header rows} {
 proc lavs::device_names {} {
     return {i_a15 i_a15s i_b18 i_b18s i_c15 i_c15s i_off15 i_off18 i_noff15 i_noff50
         i_poff15 i_poff25 i_poff50 i_non i_res i_res_short i_well_off i_well_on v_be1 v_be8 v_pair v_pair_wide
-        v_pair_step c_mim c_core q_gate15 q_gate18}
+        v_pair_step v_slope c_mim c_core q_gate15 q_gate18}
 }
 
 proc lavs::device_parameters {} {
@@ -341,7 +347,40 @@ proc lavs::device_parameters {} {
     return [list drop [pswitch::format_volts [pswitch::drop vl]] vl_split $vl_split vh_split $vh_split \
         width $device_width_um res_length $resistor_length_um mim_side $mim_side_um \
         pair_current [dict get $pair current] pair_finger [dict get $pair finger_um] \
-        pair_length [dict get $pair length_um]]
+        pair_length [dict get $pair length_um] pair_fingers [dict get $pair fingers]]
+}
+
+# one reference instance of layout/instances.tcl, with the keys that the
+# analysis uses, so that the drawn size is the one analysed
+proc lavs::read_instance {path name keys} {
+    set text [pswitch::read_text $path]
+    set safe [interp create -safe]
+    try {
+        if {[catch {$safe eval $text} message]} {
+            error "$path: $message"
+        }
+        if {![$safe eval [list info exists instance($name)]]} {
+            error "$path: instance($name) is not set"
+        }
+        set spec [$safe eval [list set instance($name)]]
+    } finally {
+        interp delete $safe
+    }
+    if {[catch {dict size $spec}]} {
+        error "$path: instance($name) is not a list of keys and values"
+    }
+    set result {}
+    foreach key $keys {
+        if {![dict exists $spec $key]} {
+            error "$path: instance($name) has no $key"
+        }
+        set value [dict get $spec $key]
+        if {$key ne "type" && ![string is double -strict $value]} {
+            error "$path: instance($name) $key is not a number: $value"
+        }
+        dict set result $key $value
+    }
+    return $result
 }
 
 # the same process and passives at 27 C with nominal rails, where the trim is chosen
@@ -1111,6 +1150,7 @@ proc lavs::section_comparator {corners devices products widths contact ramp rows
     variable overshoot_v
     variable pair_overdrive_v
     variable pair
+    variable pair_mismatch_share
     set delay [expr {$comparator_delay_s + $sequencer_delay_s}]
     set vth [dict get $thresholds_v vth]
     set typical [dict get $devices tt_trim]
@@ -1142,6 +1182,17 @@ proc lavs::section_comparator {corners devices products widths contact ramp rows
     }
     say [table $headings $table]
     say ""
+    set coefficient [dict get $typical v_slope]
+    set limit [expr {min(-[dict get $rows diffpair_mismatch min], [dict get $rows diffpair_mismatch max]) * 1e-3}]
+    set area [expr {[dict get $pair fingers] * [dict get $pair finger_um] * [dict get $pair length_um]}]
+    set needed [expr {(3 * sqrt(2) * $coefficient / ($pair_mismatch_share * $limit)) ** 2}]
+    set spread [pair_spread $coefficient $area]
+    say "The input pair is sized by the diffpair_mismatch row, [mv $limit] mV at three sigma. The kit spreads the threshold of an nfet_01v8 by A / sqrt(W L) at one sigma, with A = [format %.2f [expr {$coefficient * 1e3}]] mV um (the kit's own coefficient, read by a simulation at tt, analysis/lavs/devices.sp), so the difference between the two devices spreads by sqrt(2) A / sqrt(W L). For this term to take at most [format %.0f [expr {$pair_mismatch_share * 100}]] % of the row, leaving the rest for the kit's other terms and the layout, each device needs [format %.1f $needed] um2 of gate. Each device is [dict get $pair fingers] fingers of [dict get $pair finger_um] um by [dict get $pair length_um] um, [format %.0f $area] um2, for a three-sigma threshold difference of [format %.2f [expr {$spread * 1e3}]] mV (hand calculation). The fingers come in threes so that the planted fault can add a third."
+    say ""
+    verdict "input pair, three-sigma threshold difference against [format %.0f [expr {$pair_mismatch_share * 100}]] % of the diffpair_mismatch row (hand, mV)" \
+        [expr {$spread * 1e3}] [dict create name diffpair_mismatch max [expr {$pair_mismatch_share * $limit * 1e3}]]
+    choose "comparator input pair" "nfet_01v8, [dict get $pair fingers] fingers of [dict get $pair finger_um] um by [dict get $pair length_um] um a device" \
+        "three-sigma threshold difference [format %.2f [expr {$spread * 1e3}]] mV against [format %.2f [expr {$pair_mismatch_share * $limit * 1e3}]] mV, [format %.0f [expr {$pair_mismatch_share * 100}]] % of the diffpair_mismatch row"
     say "The delay from T' crossing VS less V_th to the paused ramp is [significant [expr {$comparator_delay_s * 1e9}]] ns in the comparator and [significant [expr {$sequencer_delay_s * 1e9}]] ns in the sequencer, [significant [expr {$delay * 1e9}]] ns in all. The offset budget is [mv $offset_3sigma_v] mV at three sigma, the offset row's limit, and the loop's own overshoot at the pause is taken as [mv $overshoot_v] mV. T then stops at T_pause = VS - V_th + t_d s + offset, where s is the corner's trimmed slope from the ramp section and V_th the corner's threshold above. Reverse current flows only when T_pause rises above VS, and it is then that excess over the resistance of S, the pin-to-pin figure of the array being left from its sizing model (hand calculation)."
     say ""
 
@@ -1188,13 +1239,105 @@ proc lavs::section_comparator {corners devices products widths contact ramp rows
     set square [expr {2 * (1 - sqrt(3.0 / 4)) / $efficiency}]
     set weak [expr {log(4.0 / 3) / $efficiency}]
     set simulated [expr {[dict get $tt v_pair] - [dict get $tt v_pair_wide]}]
-    say "The margin column takes the full late offset of [mv $offset_3sigma_v] mV. The fault column is the planted fault comparator_input_wide, the input device widened by a third. Its offset is the simulated difference in gate voltage between an nfet_01v8 of three fingers of [dict get $pair finger_um] um by [dict get $pair length_um] um and the same device with a fourth finger, diode connected at the same [significant [expr {[dict get $pair current] * 1e6}]] uA. At tt the device's gm/I is [format %.1f $efficiency] per volt (from a second run at 1 % more current), an effective overdrive 2 I / gm of [mv [expr {2 / $efficiency}]] mV against the plan's [mv $pair_overdrive_v] mV. In a hand calculation the third more width moves the gate by [mv $square] mV under the square law and [mv $weak] mV in weak inversion, and the simulation gives [mv $simulated] mV. With the fault the reverse row fails at [join $caught {, }], so the fault is caught."
+    say "The margin column takes the full late offset of [mv $offset_3sigma_v] mV. The fault column is the planted fault comparator_input_wide, the input device widened by a third. Its offset is the simulated difference in gate voltage between the input device and the same device with [expr {[dict get $pair fingers] / 3}] more fingers, diode connected at the same [significant [expr {[dict get $pair current] * 1e6}]] uA. At tt the device's gm/I is [format %.1f $efficiency] per volt (from a second run at 1 % more current), an effective overdrive 2 I / gm of [mv [expr {2 / $efficiency}]] mV against the plan's [mv $pair_overdrive_v] mV. In a hand calculation the third more width moves the gate by [mv $square] mV under the square law and [mv $weak] mV in weak inversion, and the simulation gives [mv $simulated] mV. With the fault the reverse row fails at [join $caught {, }], so the fault is caught."
     say ""
     set bounds [dict create name bounds min [expr {min($square, $weak) * 0.9e3}] max [expr {max($square, $weak) * 1.1e3}]]
     verdict "fault offset at tt against its hand bounds, 10 % wide (simulation, mV)" [expr {$simulated * 1e3}] $bounds
     variable checks
     lappend checks [list "comparator_input_wide fails the reverse row at a main corner" [llength $caught] \
         {name fault min 1} [expr {[llength $caught] ? "pass" : "miss"}] [llength $caught] 1]
+}
+
+# three-sigma threshold difference of two devices of area um2 each, from the
+# kit's one-sigma coefficient A in V um: 3 sqrt(2) A / sqrt(area)
+proc lavs::pair_spread {coefficient area} {
+    if {$area <= 0} {
+        error "a device of $area um2 has no spread"
+    }
+    return [expr {3 * sqrt(2) * $coefficient / sqrt($area)}]
+}
+
+# bias mirror
+
+proc lavs::mirror_runs {corners mirror} {
+    variable mirror_input_a
+    variable mirror_unit_fingers
+    variable cascode_bias
+    if {[dict get $mirror type] ne "nfet" || [dict get $mirror ratio] != 4} {
+        error "analysis/lavs/mirror.sp holds an nfet mirror of 1 to 4, not [dict get $mirror type] 1 to [dict get $mirror ratio]"
+    }
+    set parameters [list iin $mirror_input_a m_finger [dict get $mirror finger_um] m_length [dict get $mirror length_um] \
+        m_fingers $mirror_unit_fingers c_finger [dict get $mirror cascode_finger_um] \
+        c_length [dict get $mirror cascode_length_um] c_fingers $mirror_unit_fingers \
+        b_finger [dict get $cascode_bias finger_um] b_length [dict get $cascode_bias length_um]]
+    set runs {}
+    foreach corner $corners {
+        if {[is_main [dict get $corner name]]} {
+            lappend runs [list mirror_[dict get $corner name] $corner mirror.sp $parameters]
+        }
+    }
+    return $runs
+}
+
+# error of the output at VDDC against its value at the input's voltage, from
+# the output resistance of one unit, gds1 (mirror device) in series with the
+# cascode's gain: (VDDC - V_IN) / (R I), in per cent
+proc lavs::mirror_hand_pct {vdd record current} {
+    dict with record {}
+    set resistance [expr {1 / $gds3 + 1 / $gds1 + ($gm3 + $gmb3) / ($gds3 * $gds1)}]
+    return [expr {($vdd - $v_in) / ($resistance * $current) * 100}]
+}
+
+proc lavs::section_mirror {corners devices mirror simulated rows} {
+    variable mirror_input_a
+    variable mirror_unit_fingers
+    variable cascode_bias
+    variable mirror_mismatch_share
+    variable mirror_agreement
+    set ratio [dict get $mirror ratio]
+    set finger [dict get $mirror finger_um]
+    set length [dict get $mirror length_um]
+    say "## Bias mirror" ""
+    say "fr_mirror copies [significant [expr {$mirror_input_a * 1e6}]] uA, the current unit of the thresholds, to [significant [expr {$ratio * $mirror_input_a * 1e6}]] uA, that of an input device of the comparator and of M_SSF. It is a low-voltage cascode mirror: the gate of the mirror devices is the drain of the input cascode, so both mirror devices sit at CAS less the cascode's VGS, whatever CAS is. CAS comes from a diode of the cascode's size on an nfet_01v8 of [dict get $cascode_bias finger_um] um by [dict get $cascode_bias length_um] um in its linear region, fed with the same current, which sets the mirror devices' drains a few hundred mV up and tracks temperature. A unit is $mirror_unit_fingers fingers of $finger um by $length um under $mirror_unit_fingers cascode fingers of [dict get $mirror cascode_finger_um] um by [dict get $mirror cascode_length_um] um, and the output is $ratio units."
+    say ""
+    set table {}
+    set ratios {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        if {![is_main $name]} {
+            continue
+        }
+        set record [dict get $simulated mirror_$name]
+        set error [expr {([dict get $record i_top] / ($ratio * $mirror_input_a) - 1) * 100}]
+        set slope [expr {([dict get $record i_top] / [dict get $record i_match] - 1) * 100}]
+        set hand [mirror_hand_pct [dict get $corner vdd] $record $mirror_input_a]
+        verdict "mirror error at VDDC, schematic at $name (simulation, %)" $error [dict get $rows mirror_ratio]
+        lappend ratios [dict create corner $name value [expr {$hand / $slope}]]
+        lappend table [list $name [format %.3f [dict get $record v_in]] [format %.3f [dict get $record v_m1]] \
+            [format %.1f [expr {[dict get $record gm1] / $mirror_input_a}]] [format %.3f $error] [format %.3f $slope] [format %.3f $hand]]
+    }
+    say "At each main corner the output is held at the input's voltage and at VDDC (simulation, analysis/lavs/mirror.sp). The hand column is (VDDC - V_IN) / (R I) for one unit, with R = 1/gds3 + 1/gds1 + (gm3 + gmb3) / (gds3 gds1) from the small-signal values of the input unit (subscript 1 the mirror device, 3 the cascode), and the simulated change is the output's rise from V_IN to VDDC. The hand figure takes the values at V_IN all the way to VDDC, where the cascode's own conductance has fallen, so it reads somewhat high."
+    say ""
+    say [table {Corner "V_IN V" "Mirror drains V" "gm/I of a mirror device, per V" "Error at VDDC %" "Change from V_IN to VDDC %" "Hand change %"} $table]
+    say ""
+    foreach record $ratios {
+        verdict "mirror, hand change over the simulated one at [dict get $record corner]" [dict get $record value] \
+            [dict create name agreement min [lindex $mirror_agreement 0] max [lindex $mirror_agreement 1]]
+    }
+
+    # the threshold spread of the input unit against that of the output's units
+    set coefficient [dict get [dict get $devices tt] v_slope]
+    set input [expr {$coefficient / sqrt($mirror_unit_fingers * $finger * $length)}]
+    set output [expr {$input / sqrt($ratio)}]
+    set efficiency [expr {[dict get $simulated mirror_tt gm1] / $mirror_input_a}]
+    set spread [expr {3 * $efficiency * sqrt($input ** 2 + $output ** 2) * 100}]
+    set limit [expr {min(-[dict get $rows mirror_mismatch min], [dict get $rows mirror_mismatch max])}]
+    say "The output's spread comes from the threshold spread of the mirror devices times their gm/I. With the kit's coefficient A = [format %.2f [expr {$coefficient * 1e3}]] mV um, the input unit spreads by [format %.3f [expr {$input * 1e3}]] mV and the output's $ratio units by [format %.3f [expr {$output * 1e3}]] mV at one sigma, and with gm/I of [format %.1f $efficiency] per volt at tt the output spreads by [format %.2f $spread] % at three sigma (hand calculation), against [format %.0f [expr {$mirror_mismatch_share * 100}]] % of the mirror_mismatch row's [significant $limit] %. The cascodes add little, because their own mismatch is divided by their gain."
+    say ""
+    verdict "mirror, three-sigma output spread against [format %.0f [expr {$mirror_mismatch_share * 100}]] % of the mirror_mismatch row (hand, %)" \
+        $spread [dict create name mirror_mismatch max [expr {$mirror_mismatch_share * $limit}]]
+    choose "bias mirror" "1 to $ratio, units of $mirror_unit_fingers fingers of $finger um by $length um, cascodes of [dict get $mirror cascode_finger_um] um by [dict get $mirror cascode_length_um] um" \
+        "three-sigma output spread [format %.2f $spread] % against [format %.2f [expr {$mirror_mismatch_share * $limit}]] %, [format %.0f [expr {$mirror_mismatch_share * 100}]] % of the mirror_mismatch row"
 }
 
 # hold current
@@ -1432,11 +1575,18 @@ proc lavs::main {arguments} {
     foreach name {drop iq slope reverse phase_margin energy area leakage} {
         dict set rows $name [limits::row $selector $name]
     }
-    foreach name {pswitch_ron mirror_ratio mirror_mismatch} {
+    foreach name {pswitch_ron mirror_ratio mirror_mismatch diffpair_mismatch} {
         dict set rows $name [limits::row $primitives $name]
     }
     variable main_names [dict get $rows slope corners]
     set folder [file join $root build analysis lavs]
+    set table [file join $root layout instances.tcl]
+    variable pair [dict merge [list current $::lavs::pair_current_a] \
+        [read_instance $table fr_diffpair {fingers finger_um length_um rows}]]
+    if {[dict get $pair fingers] % 3} {
+        error "the input pair has [dict get $pair fingers] fingers, which the planted fault can't widen by a third"
+    }
+    set mirror [read_instance $table fr_mirror {type ratio finger_um length_um cascode_finger_um cascode_length_um}]
 
     # device data at each corner, at 27 C with nominal rails, and at the ends of the range
     set runs {}
@@ -1470,6 +1620,7 @@ proc lavs::main {arguments} {
     set operating [simulate $folder [ldo_runs $corners $widths $pulldown] {v_gate v_core gm c_gate gds c_drain} $jobs]
     set ldo [ldo_design $corners $widths $devices $pulldown $operating]
     set loops [simulate $folder [loop_runs $corners $widths $pulldown $ldo] {crossover_hz phase_margin_deg v_core v_gate} $jobs]
+    set mirrors [simulate $folder [mirror_runs $corners $mirror] {i_top i_match v_in v_m1 gds1 gm1 gds3 gm3 gmb3} $jobs]
 
     set paper [section_paper]
     section_switch $corners $devices $products $widths $contact $rows
@@ -1486,6 +1637,7 @@ proc lavs::main {arguments} {
     report_pulldown $pulldown $simulated $rows
     set stage_a [report_ldo $corners $devices $ldo $loops $rows]
     section_comparator $corners $devices $products $widths $contact $ramp $rows
+    section_mirror $corners $devices $mirror $mirrors $rows
     section_hold $corners $devices $ramp $pulldown $rows
     section_energy $corners $devices $widths $pulldown $ldo $ramp $stage_a $rows $paper
     section_area $ramp $pulldown $ldo $rows

@@ -3,6 +3,8 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here pswitch.tcl]
+source [file join $here diffpair.tcl]
+source [file join $here mirror.tcl]
 
 namespace eval build {}
 
@@ -36,6 +38,14 @@ if {[catch {
         fr_pswitch_* {
             pswitch::draw $cell [dict get $size segments] [dict get $size fingers] \
                 [dict get $size finger_um] [dict get $size length_um]
+        }
+        fr_diffpair* {
+            diffpair::draw $cell [dict get $size fingers] [dict get $size finger_um] \
+                [dict get $size length_um] [dict get $size rows]
+        }
+        fr_mirror* {
+            mirror::draw $cell [dict get $size type] [dict get $size ratio] [dict get $size finger_um] \
+                [dict get $size length_um] [dict get $size cascode_finger_um] [dict get $size cascode_length_um]
         }
         default {error "no generator draws $cell"}
     }

@@ -288,9 +288,71 @@ test lavs-run-5 {a missing deck fails} -body {
 # second calculation: the MIM unit against the kit's 2 fF per um2 on the
 # plate grown by its 0.15 um edge term, (10.15 um)^2
 test lavs-device-1 {a 10 um MIM unit at tt is 206 fF within 2 %} -body {
+    set lavs::pair [dict merge {current 20e-6} \
+        [lavs::read_instance [case instances_good.tcl] fr_diffpair {fingers finger_um length_um}]]
     set results [lavs::simulate $scratch [list [list device $tt devices.sp [lavs::device_parameters]]] \
         [lavs::device_names] 1]
     near [dict get $results device c_mim] [expr {2e-15 * 10.15 * 10.15}] 0.02
 } -result ok
+
+
+# drawn instances
+
+test lavs-instance-1 {the drawn pair is read with its keys} -body {
+    lavs::read_instance [case instances_good.tcl] fr_diffpair {fingers finger_um length_um}
+} -result {fingers 6 finger_um 5.0 length_um 2.0}
+
+test lavs-instance-2 {a size that is not a number fails} -body {
+    lavs::read_instance [case instances_garbled.tcl] fr_diffpair {fingers finger_um}
+} -returnCodes error -match glob -result {*instance(fr_diffpair) fingers is not a number: six}
+
+test lavs-instance-3 {a missing key fails} -body {
+    lavs::read_instance [case instances_garbled.tcl] fr_mirror {cascode_length_um}
+} -returnCodes error -match glob -result {*instance(fr_mirror) has no cascode_length_um}
+
+test lavs-instance-4 {a missing instance fails} -body {
+    lavs::read_instance [case instances_good.tcl] fr_pswitch_vl {segments}
+} -returnCodes error -match glob -result {*instance(fr_pswitch_vl) is not set}
+
+test lavs-instance-5 {an instance that is not a list of keys and values fails} -body {
+    lavs::read_instance [case instances_garbled.tcl] fr_pswitch_vl {segments}
+} -returnCodes error -match glob -result {*not a list of keys and values}
+
+test lavs-instance-6 {a missing table fails} -body {
+    lavs::read_instance [case no_such_table.tcl] fr_mirror {ratio}
+} -returnCodes error -match glob -result {*no_such_table.tcl*}
+
+# mirror output resistance
+
+# one unit of 2 Mohm (1 Mohm each device, no cascode gain) at 5 uA, 1 V
+# above the input: 1 V / (2 Mohm 5 uA) is 10 %
+set unit {v_in 0.8 gds1 1e-6 gds3 1e-6 gm3 0 gmb3 0}
+
+test lavs-mirror-1 {output resistance without cascode gain} -body {
+    format %.3f [lavs::mirror_hand_pct 1.8 $unit 5e-6]
+} -result 10.000
+
+# a cascode gain (gm3 + gmb3) / gds1 of 99 makes R 101 Mohm
+test lavs-mirror-2 {the cascode's gain divides the error} -body {
+    format %.4f [lavs::mirror_hand_pct 1.8 [dict merge $unit {gm3 90e-6 gmb3 9e-6}] 5e-6]
+} -result 0.1980
+
+test lavs-mirror-3 {an output below the input reads negative} -body {
+    format %.3f [lavs::mirror_hand_pct 0.3 $unit 5e-6]
+} -result -5.000
+
+# input pair
+
+test lavs-pair-1 {two devices of 60 um2 at 3.356 mV um spread by 1.838 mV at three sigma} -body {
+    format %.3f [expr {[lavs::pair_spread 3.356e-3 60] * 1e3}]
+} -result 1.838
+
+test lavs-pair-2 {four times the area halves the spread} -body {
+    format %.3f [expr {[lavs::pair_spread 3.356e-3 240] * 1e3}]
+} -result 0.919
+
+test lavs-pair-3 {a device without area fails} -body {
+    lavs::pair_spread 3.356e-3 0
+} -returnCodes error -result {a device of 0 um2 has no spread}
 
 cleanupTests

@@ -71,14 +71,18 @@ xq1 0 0 emitter_1 sky130_fd_pr__pnp_05v5_W3p40L3p40
 iemitter_8 0 emitter_8 8u
 xq8 0 0 emitter_8 sky130_fd_pr__pnp_05v5_W3p40L3p40
 
-* comparator input device, three fingers, the same device with a fourth
-* finger at the same current, and at 1 % more current for its gm
+* comparator input device, the same device a third wider at the same
+* current, and at 1 % more current for its gm
 ipair_n 0 gate_n {pair_current}
-xpair_n gate_n gate_n 0 0 sky130_fd_pr__nfet_01v8 w={pair_finger} l={pair_length} m=3
+xpair_n gate_n gate_n 0 0 sky130_fd_pr__nfet_01v8 w={pair_finger*pair_fingers} l={pair_length} nf={pair_fingers}
 ipair_w 0 gate_w {pair_current}
-xpair_w gate_w gate_w 0 0 sky130_fd_pr__nfet_01v8 w={pair_finger} l={pair_length} m=4
+xpair_w gate_w gate_w 0 0 sky130_fd_pr__nfet_01v8 w={pair_finger*pair_fingers*4/3} l={pair_length} nf={pair_fingers*4/3}
 ipair_s 0 gate_s {pair_current*1.01}
-xpair_s gate_s gate_s 0 0 sky130_fd_pr__nfet_01v8 w={pair_finger} l={pair_length} m=3
+xpair_s gate_s gate_s 0 0 sky130_fd_pr__nfet_01v8 w={pair_finger*pair_fingers} l={pair_length} nf={pair_fingers}
+
+* the kit's threshold mismatch coefficient of nfet_01v8, in V um
+bslope slope 0 v={sw_mm_vth0_sky130_fd_pr__nfet_01v8}
+rslope slope 0 1
 
 * gate charge of the VL switch from VSS to VDDC, source and drain on VL
 vcharge_15 gate_15 0 pwl(0 0 10n 0 110n {vdd} 200n {vdd})
@@ -122,9 +126,10 @@ let v_be8 = v(emitter_8)
 let v_pair = v(gate_n)
 let v_pair_wide = v(gate_w)
 let v_pair_step = v(gate_s)
+let v_slope = v(slope)
 print i_a15 i_a15s i_b18 i_b18s i_c15 i_c15s
 print i_off15 i_off18 i_noff15 i_noff50 i_poff15 i_poff25 i_poff50 i_non i_res i_res_short i_well_off i_well_on
-print v_be1 v_be8 v_pair v_pair_wide v_pair_step
+print v_be1 v_be8 v_pair v_pair_wide v_pair_step v_slope
 ac lin 1 1meg 1meg
 let c_mim = abs(imag(i(vmim))) / (2 * pi * 1e6)
 let c_core = abs(imag(i(vcore))) / (2 * pi * 1e6)

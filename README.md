@@ -49,9 +49,14 @@ no release is cut while that list holds a row.
 | Cell | Drawn by | Contents |
 | --- | --- | --- |
 | fr_pswitch_vl, fr_pswitch_vm, fr_pswitch_vh | layout/pswitch.tcl | segmented pfet_01v8 switch from a rail to VCORE, with gate bus, metal3 and metal4 straps, a per-segment n-tap strip and a p-tap guard ring |
+| fr_diffpair | layout/diffpair.tcl | nfet_01v8 input pair in common centroid over two rows, with edge dummies and a p-tap guard ring |
+| fr_mirror | layout/mirror.tcl | cascoded 1 to N current mirror of the low-voltage kind, nfet or pfet, units interdigitated with dummies, in a guard ring |
 
 The arrays are sized by analysis/switch.tcl, whose report is
 analysis/switch.txt; doc/pswitch.md gives their extracted on-resistance.
+fr_diffpair and fr_mirror share the finger rows, buses and straps of
+layout/fingers.tcl, are sized in doc/analysis.md, and have their extracted
+figures in doc/diffpair.md and doc/mirror.md.
 
 ## Hand analysis
 
@@ -60,7 +65,9 @@ own ngspice runs of kit devices (analysis/lavs/*.sp), and writes
 doc/analysis.md, which `make` regenerates and `make test` compares with the
 committed copy. It recomputes the reference design's transition energy and
 pull-down resistor, chooses the VL switch option, and sizes the ramp and its
-trim, the pull-down path, the LDO loop, the comparator's thresholds, the hold
-current, the energy per move and the area. doc/design_review.rst records each
+trim, the pull-down path, the LDO loop, the comparator's input pair and
+thresholds, the bias mirror, the hold current, the energy per move and the
+area. It reads the pair's and the mirror's sizes from layout/instances.tcl,
+so the drawn instance is the one analysed. doc/design_review.rst records each
 finding of the plan's design reviews with its fix and the check that covers
 it.

@@ -10,9 +10,11 @@ The sizes chosen here, each against the row that bounds it, are below. The secti
 | CRAMP | 8 cap_mim_m3_1 units of 10 um, 1.65 pF at tt | half of it fails the slope row at 2 main corners |
 | IRAMP and TRIM | 3.30 uA nominal, 0.724 to 1.315 of it in steps of 0.0394 | 494 to 512 ns/V after the trim against 375 to 625 ns/V |
 | R_PD and M_PD | 2 res_high_po sections of 5.73 um by 2.21 um, nfet_01v8 of 23 um | 2.19 mA at 1.14 V at ss_hot against 2.00 mA |
-| LDO bias | M_SSF 20.0 uA, gain stage 55.6 uA, buffers 373 uA and 235 uA | phase margin at least 67.9 degrees against 45.0 |
+| LDO bias | M_SSF 20.0 uA, gain stage 37.3 uA, buffers 373 uA and 235 uA | phase margin at least 67.9 degrees against 45.0 |
 | LDO gate buffer | VM 268 ohm, VH 426 ohm | crossover at least 85.5 MHz at the hand-overs at 10 mA against 80.0 MHz |
+| comparator input pair | nfet_01v8, 6 fingers of 5.0 um by 2.0 um a device | three-sigma threshold difference 1.84 mV against 2.00 mV, 67 % of the diffpair_mismatch row |
 | comparator thresholds | V_th 12.0 mV, 15.0 mV and delta 130 mV from 5.00 uA | pause margin at least 0.9 mV at ff_cold with a late three-sigma offset, so no reverse current against 2.00 mA |
+| bias mirror | 1 to 4, units of 2 fingers of 3.0 um by 8.0 um, cascodes of 5.0 um by 1.0 um | three-sigma output spread 1.30 % against 2.00 %, 67 % of the mirror_mismatch row |
 | hold current | bias 5.25 uA, 6.75 uA in all at ff_hot | against 20.0 uA |
 
 ## Reference design
@@ -123,7 +125,7 @@ The plan has no dead band between the LDO and the pull-down path. The path is on
 
 The loop is of type two. The gain stage is a transconductance of 0.250 mS into a resistor in series with a capacitor, which sets its proportional gain and puts its zero at a fifth of the 80.0 MHz crossover. The gate buffer drives the pass gate, and VCORE's capacitance (100 pF and the drains of the three arrays) with the conductance of the bleed and of the pass device closes the loop. The pass device's gm, output conductance and capacitances come from an operating point of the whole array carrying the load and the bleed (simulation, analysis/lavs/pass.sp), at three kinds of point: the hand-over of each up move, with VCORE at S's rail; the end of each up ramp, with VCORE delta (130 mV) below D's rail; and the start of each down move, with S's array carrying the island 100 mV below its rail.
 
-Each array has its own proportional gain, chosen for a crossover 10.0 % above 80.0 MHz at 10 mA at its slowest hand-over and corner, and the buffer's output resistance puts the gate pole at 2 times the array's fastest crossover on its largest gate capacitance. The stage's pair runs at the comparator input device's gm/I, 9.0 per volt at its worst corner (ss_hot), so its tail needs 55.6 uA. The buffer's bias assumes a source follower at a gm/I of 10 per volt, and M_SSF is biased at 20.0 uA. All of these are off in hold.
+Each array has its own proportional gain, chosen for a crossover 10.0 % above 80.0 MHz at 10 mA at its slowest hand-over and corner, and the buffer's output resistance puts the gate pole at 2 times the array's fastest crossover on its largest gate capacitance. The stage's pair runs at the comparator input device's gm/I, 13.4 per volt at its worst corner (ss_hot), so its tail needs 37.3 uA. The buffer's bias assumes a source follower at a gm/I of 10 per volt, and M_SSF is biased at 20.0 uA. All of these are off in hold.
 
 | Array | Set at | Proportional gain | Stage resistor | Stage capacitor | Zero | Buffer output | Buffer bias |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -165,18 +167,34 @@ Each threshold is a bias current of 5.00 uA at tt and 27 C in a res_high_po sect
 | down-move trip above VD | 15.0 mV | 3.00 kohm | 15.0 mV | 15.0 mV | 14.9 mV |
 | delta, end of up moves | 130 mV | 26.0 kohm | 130 mV | 130 mV | 129 mV |
 
+The input pair is sized by the diffpair_mismatch row, 3.00 mV at three sigma. The kit spreads the threshold of an nfet_01v8 by A / sqrt(W L) at one sigma, with A = 3.36 mV um (the kit's own coefficient, read by a simulation at tt, analysis/lavs/devices.sp), so the difference between the two devices spreads by sqrt(2) A / sqrt(W L). For this term to take at most 67 % of the row, leaving the rest for the kit's other terms and the layout, each device needs 50.7 um2 of gate. Each device is 6 fingers of 5.0 um by 2.0 um, 60 um2, for a three-sigma threshold difference of 1.84 mV (hand calculation). The fingers come in threes so that the planted fault can add a third.
+
 The delay from T' crossing VS less V_th to the paused ramp is 1.50 ns in the comparator and 0.500 ns in the sequencer, 2.00 ns in all. The offset budget is 5.00 mV at three sigma, the offset row's limit, and the loop's own overshoot at the pause is taken as 2.00 mV. T then stops at T_pause = VS - V_th + t_d s + offset, where s is the corner's trimmed slope from the ramp section and V_th the corner's threshold above. Reverse current flows only when T_pause rises above VS, and it is then that excess over the resistance of S, the pin-to-pin figure of the array being left from its sizing model (hand calculation).
 
 | Corner | S | S ohm | V_th mV | Overrun mV | Margin mV | Reverse mA | Fault offset mV | Margin with fault mV | Reverse with fault mA |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | VL | 1.11 | 12.0 | 4.0 | 1.0 | 0.00 | 25.0 | -19.0 | 17.2 |
-| tt | VM | 3.56 | 12.0 | 4.0 | 1.0 | 0.00 | 25.0 | -19.0 | 5.3 |
-| ss_hot | VL | 1.15 | 12.0 | 3.9 | 1.1 | 0.00 | 30.2 | -24.2 | 21.1 |
-| ss_hot | VM | 4.03 | 12.0 | 3.9 | 1.1 | 0.00 | 30.2 | -24.2 | 6.0 |
-| ff_cold | VL | 1.00 | 11.9 | 4.0 | 0.9 | 0.00 | 21.1 | -15.2 | 15.2 |
-| ff_cold | VM | 3.06 | 11.9 | 4.0 | 0.9 | 0.00 | 21.1 | -15.2 | 5.0 |
+| tt | VL | 1.11 | 12.0 | 4.0 | 1.0 | 0.00 | 16.8 | -10.8 | 9.8 |
+| tt | VM | 3.56 | 12.0 | 4.0 | 1.0 | 0.00 | 16.8 | -10.8 | 3.0 |
+| ss_hot | VL | 1.15 | 12.0 | 3.9 | 1.1 | 0.00 | 20.9 | -14.8 | 12.9 |
+| ss_hot | VM | 4.03 | 12.0 | 3.9 | 1.1 | 0.00 | 20.9 | -14.8 | 3.7 |
+| ff_cold | VL | 1.00 | 11.9 | 4.0 | 0.9 | 0.00 | 14.2 | -8.3 | 8.3 |
+| ff_cold | VM | 3.06 | 11.9 | 4.0 | 0.9 | 0.00 | 14.2 | -8.3 | 2.7 |
 
-The margin column takes the full late offset of 5.00 mV. The fault column is the planted fault comparator_input_wide, the input device widened by a third. Its offset is the simulated difference in gate voltage between an nfet_01v8 of three fingers of 1 um by 0.5 um and the same device with a fourth finger, diode connected at the same 20.0 uA. At tt the device's gm/I is 10.9 per volt (from a second run at 1 % more current), an effective overdrive 2 I / gm of 184 mV against the plan's 150 mV. In a hand calculation the third more width moves the gate by 24.6 mV under the square law and 26.4 mV in weak inversion, and the simulation gives 25.0 mV. With the fault the reverse row fails at tt with S = VL, tt with S = VM, ss_hot with S = VL, ss_hot with S = VM, ff_cold with S = VL, ff_cold with S = VM, so the fault is caught.
+The margin column takes the full late offset of 5.00 mV. The fault column is the planted fault comparator_input_wide, the input device widened by a third. Its offset is the simulated difference in gate voltage between the input device and the same device with 2 more fingers, diode connected at the same 20.0 uA. At tt the device's gm/I is 16.5 per volt (from a second run at 1 % more current), an effective overdrive 2 I / gm of 121 mV against the plan's 150 mV. In a hand calculation the third more width moves the gate by 16.2 mV under the square law and 17.4 mV in weak inversion, and the simulation gives 16.8 mV. With the fault the reverse row fails at tt with S = VL, tt with S = VM, ss_hot with S = VL, ss_hot with S = VM, ff_cold with S = VL, ff_cold with S = VM, so the fault is caught.
+
+## Bias mirror
+
+fr_mirror copies 5.00 uA, the current unit of the thresholds, to 20.0 uA, that of an input device of the comparator and of M_SSF. It is a low-voltage cascode mirror: the gate of the mirror devices is the drain of the input cascode, so both mirror devices sit at CAS less the cascode's VGS, whatever CAS is. CAS comes from a diode of the cascode's size on an nfet_01v8 of 1 um by 4 um in its linear region, fed with the same current, which sets the mirror devices' drains a few hundred mV up and tracks temperature. A unit is 2 fingers of 3.0 um by 8.0 um under 2 cascode fingers of 5.0 um by 1.0 um, and the output is 4 units.
+
+At each main corner the output is held at the input's voltage and at VDDC (simulation, analysis/lavs/mirror.sp). The hand column is (VDDC - V_IN) / (R I) for one unit, with R = 1/gds3 + 1/gds1 + (gm3 + gmb3) / (gds3 gds1) from the small-signal values of the input unit (subscript 1 the mirror device, 3 the cascode), and the simulated change is the output's rise from V_IN to VDDC. The hand figure takes the values at V_IN all the way to VDDC, where the cascode's own conductance has fallen, so it reads somewhat high.
+
+| Corner | V_IN V | Mirror drains V | gm/I of a mirror device, per V | Error at VDDC % | Change from V_IN to VDDC % | Hand change % |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 0.774 | 0.323 | 8.0 | 0.052 | 0.052 | 0.061 |
+| ss_hot | 0.772 | 0.403 | 6.6 | 0.037 | 0.037 | 0.052 |
+| ff_cold | 0.773 | 0.266 | 9.7 | 0.085 | 0.085 | 0.085 |
+
+The output's spread comes from the threshold spread of the mirror devices times their gm/I. With the kit's coefficient A = 3.36 mV um, the input unit spreads by 0.484 mV and the output's 4 units by 0.242 mV at one sigma, and with gm/I of 8.0 per volt at tt the output spreads by 1.30 % at three sigma (hand calculation), against 67 % of the mirror_mismatch row's 3.00 %. The cascodes add little, because their own mismatch is divided by their gain.
 
 ## Hold current
 
@@ -204,26 +222,26 @@ The energy row counts what the control circuits draw from VDDC during a move, le
 
 | Move | Corner | Duration ns | Bleed pJ | Control pJ | Gate of S pJ | Total pJ |
 | --- | --- | --- | --- | --- | --- | --- |
-| VL to VM | tt | 870 | 3276 | 864 | 31 | 4171 |
-| VM to VH | tt | 870 | 4996 | 647 | 4 | 5648 |
-| VL to VH | tt | 1020 | 4505 | 759 | 31 | 5295 |
-| VM to VL | tt | 370 | 1752 | 368 | 4 | 2124 |
-| VH to VM | tt | 370 | 2564 | 275 | 2 | 2842 |
-| VH to VL | tt | 520 | 3165 | 387 | 2 | 3554 |
-| VL to VM | ss_hot | 865 | 2441 | 817 | 28 | 3287 |
-| VM to VH | ss_hot | 865 | 3724 | 612 | 4 | 4340 |
-| VL to VH | ss_hot | 1010 | 3340 | 715 | 28 | 4083 |
-| VM to VL | ss_hot | 365 | 1299 | 345 | 4 | 1647 |
-| VH to VM | ss_hot | 365 | 1900 | 258 | 2 | 2161 |
-| VH to VL | ss_hot | 510 | 2335 | 361 | 2 | 2699 |
-| VL to VM | ff_cold | 876 | 4435 | 913 | 34 | 5383 |
-| VM to VH | ff_cold | 876 | 6764 | 684 | 5 | 7452 |
-| VL to VH | ff_cold | 1032 | 6139 | 806 | 34 | 6979 |
-| VM to VL | ff_cold | 376 | 2389 | 392 | 5 | 2785 |
-| VH to VM | ff_cold | 376 | 3497 | 294 | 2 | 3793 |
-| VH to VL | ff_cold | 532 | 4340 | 416 | 2 | 4758 |
+| VL to VM | tt | 870 | 3276 | 836 | 31 | 4142 |
+| VM to VH | tt | 870 | 4996 | 619 | 4 | 5619 |
+| VL to VH | tt | 1020 | 4505 | 726 | 31 | 5261 |
+| VM to VL | tt | 370 | 1752 | 355 | 4 | 2111 |
+| VH to VM | tt | 370 | 2564 | 263 | 2 | 2830 |
+| VH to VL | tt | 520 | 3165 | 370 | 2 | 3537 |
+| VL to VM | ss_hot | 865 | 2441 | 790 | 28 | 3260 |
+| VM to VH | ss_hot | 865 | 3724 | 585 | 4 | 4313 |
+| VL to VH | ss_hot | 1010 | 3340 | 683 | 28 | 4052 |
+| VM to VL | ss_hot | 365 | 1299 | 333 | 4 | 1636 |
+| VH to VM | ss_hot | 365 | 1900 | 247 | 2 | 2149 |
+| VH to VL | ss_hot | 510 | 2335 | 345 | 2 | 2683 |
+| VL to VM | ff_cold | 876 | 4435 | 883 | 34 | 5353 |
+| VM to VH | ff_cold | 876 | 6764 | 654 | 5 | 7422 |
+| VL to VH | ff_cold | 1032 | 6139 | 770 | 34 | 6944 |
+| VM to VL | ff_cold | 376 | 2389 | 379 | 5 | 2772 |
+| VH to VM | ff_cold | 376 | 3497 | 281 | 2 | 3780 |
+| VH to VL | ff_cold | 532 | 4340 | 397 | 2 | 4739 |
 
-The largest, 7452 pJ for VM to VH at ff_cold, is about 75 times the energy row's 100 pJ, and the bleed is most of it. The reference design spends 30.0 pJ a transition of under 100 ns with no bleed. The energy row is a stretch row and cannot be met with the plan's bleed of at least 2 mA for the whole move. The plan names the route to a smaller figure: scaling the gain stage with a replica of the pass current, which would remove most of the bleed, where the loop and hand-over benches show the same margins.
+The largest, 7422 pJ for VM to VH at ff_cold, is about 74 times the energy row's 100 pJ, and the bleed is most of it. The reference design spends 30.0 pJ a transition of under 100 ns with no bleed. The energy row is a stretch row and cannot be met with the plan's bleed of at least 2 mA for the whole move. The plan names the route to a smaller figure: scaling the gain stage with a replica of the pass current, which would remove most of the bleed, where the loop and hand-over benches show the same margins.
 
 ## Area
 
@@ -271,14 +289,22 @@ Each figure of this analysis that a row of the specification or the plan bounds,
 | loop, hand margin against the simulation, largest difference (deg) | 3.14 | at most 5.00 | binding | pass |
 | loop, hand crossover against the simulation at the hand-overs, largest difference (%) | 6.13 | at most 10.0 | binding | pass |
 | loop, hand crossover against the simulation anywhere, largest difference (%) | 21.5 | at most 25.0 | binding | pass |
+| input pair, three-sigma threshold difference against 67 % of the diffpair_mismatch row (hand, mV) | 1.84 | at most 2.00 | binding | pass |
 | reverse, S = VL at tt with a late three-sigma offset (hand, mA) | 0.00 | at most 2.00 | binding | pass |
 | reverse, S = VM at tt with a late three-sigma offset (hand, mA) | 0.00 | at most 2.00 | binding | pass |
 | reverse, S = VL at ss_hot with a late three-sigma offset (hand, mA) | 0.00 | at most 2.00 | binding | pass |
 | reverse, S = VM at ss_hot with a late three-sigma offset (hand, mA) | 0.00 | at most 2.00 | binding | pass |
 | reverse, S = VL at ff_cold with a late three-sigma offset (hand, mA) | 0.00 | at most 2.00 | binding | pass |
 | reverse, S = VM at ff_cold with a late three-sigma offset (hand, mA) | 0.00 | at most 2.00 | binding | pass |
-| fault offset at tt against its hand bounds, 10 % wide (simulation, mV) | 25.0 | at least 22.2, at most 29.1 | binding | pass |
+| fault offset at tt against its hand bounds, 10 % wide (simulation, mV) | 16.8 | at least 14.6, at most 19.1 | binding | pass |
 | comparator_input_wide fails the reverse row at a main corner | 6.00 | at least 1.00 | binding | pass |
+| mirror error at VDDC, schematic at tt (simulation, %) | 0.0525 | at least -1.00, at most 1.00 | binding | pass |
+| mirror error at VDDC, schematic at ss_hot (simulation, %) | 0.0368 | at least -1.00, at most 1.00 | binding | pass |
+| mirror error at VDDC, schematic at ff_cold (simulation, %) | 0.0854 | at least -1.00, at most 1.00 | binding | pass |
+| mirror, hand change over the simulated one at tt | 1.17 | at least 0.670, at most 1.50 | binding | pass |
+| mirror, hand change over the simulated one at ss_hot | 1.40 | at least 0.670, at most 1.50 | binding | pass |
+| mirror, hand change over the simulated one at ff_cold | 0.997 | at least 0.670, at most 1.50 | binding | pass |
+| mirror, three-sigma output spread against 67 % of the mirror_mismatch row (hand, %) | 1.30 | at most 2.00 | binding | pass |
 | iq at ff_hot (hand, uA) | 6.75 | at most 20.0 | binding | pass |
-| energy, largest move at the main corners (hand, pJ) | 7450 | at most 100 | stretch | miss |
+| energy, largest move at the main corners (hand, pJ) | 7420 | at most 100 | stretch | miss |
 | area estimate (um2) | 48100 | at most 30000 | stretch | miss |
