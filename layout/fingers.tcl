@@ -152,7 +152,7 @@ proc fingers::drop {row side net x from} {
 }
 
 # draws the rows from bottom to top into the current cell and returns the
-# buses as {net y1 y2} in cell coordinates, and the rows' outer x
+# buses as {net y1 y2} in cell coordinates
 proc fingers::draw_rows {rows type} {
     variable base
     variable sense
@@ -160,7 +160,6 @@ proc fingers::draw_rows {rows type} {
 
     set buses {}
     set top 0.0
-    set half 0.0
     foreach row $rows {
         lassign [row_extent $row] low high
         if {[dict get $row facing] eq "up"} {
@@ -192,16 +191,14 @@ proc fingers::draw_rows {rows type} {
                 incr index
             }
         }
-        set half [expr {max($half, [row_width $row] / 2.0)}]
         set top [expr {$top + ($high - $low) + $row_gap_um}]
     }
-    return [list $buses $half]
+    return $buses
 }
 
 # the whole cell: rows, buses, straps, ring and ports; ports is a list of
 # nets in port order, rail the net of the ring
 proc fingers::cell {name rows type rail ports} {
-    variable bus_um
     variable strap_um
     variable strap_pitch_um
     variable strap_clear_um
@@ -247,7 +244,7 @@ proc fingers::cell {name rows type rail ports} {
     if {$type eq "pfet"} {
         draw::rect nwell [expr {-$inner_x}] $inner_y1 $inner_x $inner_y2
     }
-    lassign [draw_rows $rows $type] buses half
+    set buses [draw_rows $rows $type]
 
     # buses; the rail's run out onto the ring's sides
     set bus_x $strap_edge

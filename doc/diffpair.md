@@ -61,9 +61,9 @@ INP - INN at which the two drain currents are equal. A planted wider A
 device, made 5 % wider in a copy of the schematic, read -3.0 mV, so a
 negative figure means that A is the stronger device.
 
-The figures below are from `signoff run signoff/primitives.toml` on the
-extracted layout (parasitics rc), run on the working tree that became commit
-COMMIT.
+The figures below are from `signoff run signoff/primitives.toml` in
+`bash .ci/run` on a clean clone of commit 04677f2, on the extracted layout
+(parasitics rc).
 
 | Row | Condition | Worst | Limit |
 | --- | --- | --- | --- |

@@ -62,9 +62,9 @@ makes CAS as above, and sweeps OUT from 0.45 V to VDDC. The range starts at
 1.14 V. It prints ratio_err_pct, the error of the output current against
 four times the input, of largest magnitude over the range, with its sign.
 
-The figures below are from `signoff run signoff/primitives.toml` on the
-extracted layout (parasitics rc), run on the working tree that became commit
-COMMIT.
+The figures below are from `signoff run signoff/primitives.toml` in
+`bash .ci/run` on a clean clone of commit 04677f2, on the extracted layout
+(parasitics rc).
 
 | Corner | ratio_err_pct |
 | --- | --- |
@@ -100,8 +100,9 @@ Mohm for the four output units. (1.8 V - 0.774 V) / 83.6 Mohm is 12.3 nA, or
 0.061 % of 20 uA, against the simulated 0.053 %. The hand figure is high
 because the cascode's conductance falls as its drain rises. doc/analysis.md
 (section Bias mirror) repeats this at the three main corners from its own
-runs, 0.061, 0.052 and 0.085 % by hand against 0.052, 0.037 and 0.085 %
-simulated, on the schematic devices.
+runs on the schematic devices: the hand calculation gives 0.061, 0.052 and
+0.085 % at tt, ss_hot and ff_cold, and the simulation 0.052, 0.037 and
+0.085 %.
 
 ## Second calculation of the spread
 
