@@ -383,6 +383,17 @@ proc lavs::read_instance {path name keys} {
     return $result
 }
 
+# the drawn input pair with its current; its fingers must come in threes
+proc lavs::read_pair {path} {
+    variable pair_current_a
+    set pair [dict merge [list current $pair_current_a] \
+        [read_instance $path fr_diffpair {fingers finger_um length_um rows}]]
+    if {[dict get $pair fingers] % 3} {
+        error "the input pair has [dict get $pair fingers] fingers, which the planted fault can't widen by a third"
+    }
+    return $pair
+}
+
 # the same process and passives at 27 C with nominal rails, where the trim is chosen
 proc lavs::trim_corner {corner} {
     variable nominal
@@ -1581,11 +1592,7 @@ proc lavs::main {arguments} {
     variable main_names [dict get $rows slope corners]
     set folder [file join $root build analysis lavs]
     set table [file join $root layout instances.tcl]
-    variable pair [dict merge [list current $::lavs::pair_current_a] \
-        [read_instance $table fr_diffpair {fingers finger_um length_um rows}]]
-    if {[dict get $pair fingers] % 3} {
-        error "the input pair has [dict get $pair fingers] fingers, which the planted fault can't widen by a third"
-    }
+    variable pair [read_pair $table]
     set mirror [read_instance $table fr_mirror {type ratio finger_um length_um cascode_finger_um cascode_length_um}]
 
     # device data at each corner, at 27 C with nominal rails, and at the ends of the range

@@ -355,4 +355,31 @@ test lavs-pair-3 {a device without area fails} -body {
     lavs::pair_spread 3.356e-3 0
 } -returnCodes error -result {a device of 0 um2 has no spread}
 
+test lavs-pair-4 {the drawn pair is read with its current} -body {
+    lavs::read_pair [case instances_good.tcl]
+} -result {current 20e-6 fingers 6 finger_um 5.0 length_um 2.0 rows 2}
+
+test lavs-pair-5 {a pair of four fingers can't take the planted third and fails} -body {
+    lavs::read_pair [case instances_four.tcl]
+} -returnCodes error -result {the input pair has 4 fingers, which the planted fault can't widen by a third}
+
+# mirror runs
+
+set main_corners [list $tt {name ss_hot process ss vdd 1.71 temp 125 res high cap high vl 1.14 vm 1.425} \
+    {name ss_cold process ss vdd 1.71 temp -40 res high cap high vl 1.14 vm 1.425}]
+
+test lavs-mirror-4 {the mirror runs at the main corners only} -body {
+    set lavs::main_names {tt ss_hot ff_cold}
+    set mirror [lavs::read_instance [case instances_good.tcl] fr_mirror {type ratio finger_um length_um cascode_finger_um cascode_length_um}]
+    lmap run [lavs::mirror_runs $main_corners $mirror] {lindex $run 0}
+} -result {mirror_tt mirror_ss_hot}
+
+test lavs-mirror-5 {a mirror of another ratio than the deck's fails} -body {
+    lavs::mirror_runs $main_corners {type nfet ratio 6 finger_um 3.0 length_um 8.0 cascode_finger_um 5.0 cascode_length_um 1.0}
+} -returnCodes error -match glob -result {*not nfet 1 to 6}
+
+test lavs-mirror-6 {a pfet mirror fails, because the deck holds nfets} -body {
+    lavs::mirror_runs $main_corners {type pfet ratio 4 finger_um 3.0 length_um 8.0 cascode_finger_um 5.0 cascode_length_um 1.0}
+} -returnCodes error -match glob -result {*not pfet 1 to 4}
+
 cleanupTests

@@ -42,7 +42,7 @@ edge dummies as two devices of two fingers, one on each drain.
 | --- | --- |
 | device | nfet_01v8, 6 fingers of 5 um by 2 um (30 um by 2 um) |
 | rows | 2, of 8 fingers each with the dummies |
-| drawn area | 912 um2 (32.8 um by 27.8 um) |
+| drawn area | 912 um2 (32.8 um by 27.8 um), signoff's figure in the run named below |
 | bias in the comparator | 20 uA a device, 40 uA tail |
 
 The size comes from the diffpair_mismatch row, as set out in
@@ -57,9 +57,10 @@ The bench tb_diffpair (xschem/tb_diffpair.sch) feeds the pair from an ideal
 40 uA tail and holds both drains at VDDC less 0.3 V, the level of the folding
 nodes of the comparator's folded cascode. It sweeps the differential input
 from -30 mV to +30 mV at the common mode vcm and prints offset_mv, the input
-INP - INN at which the two drain currents are equal. A planted wider A
-device, made 5 % wider in a copy of the schematic, read -3.0 mV, so a
-negative figure means that A is the stronger device.
+INP - INN at which the two drain currents are equal. With device A made
+5 % wider in a copy of the schematic, the bench read -3.70 mV at tt and vcm
+1.14 V (ngspice on the netlists of that copy and of tb_diffpair, outside
+the project), so a negative figure means that A is the stronger device.
 
 The figures below are from `signoff run signoff/primitives.toml` in
 `bash .ci/run` on a clean clone of commit 04677f2, on the extracted layout

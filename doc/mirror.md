@@ -41,7 +41,7 @@ as the bench does, from a diode of the cascode's size on an nfet_01v8 of
 | type and ratio | nfet_01v8, 1 to 4, 5 uA in and 20 uA out |
 | mirror unit | 2 fingers of 3 um by 8 um |
 | cascode unit | 2 fingers of 5 um by 1 um |
-| drawn area | 2397 um2 (109.9 um by 21.8 um) |
+| drawn area | 2397 um2 (109.9 um by 21.8 um), signoff's figure in the run named below |
 
 The ratio is the plan's. The analysis did not size the mirror before this
 cell, so the currents are those of doc/analysis.md (5 uA, the thresholds'
@@ -57,10 +57,19 @@ the kit's KLayout deck has judged it.
 ## Output current error
 
 The bench tb_mirror (xschem/tb_mirror.sch) feeds IN with an ideal 5 uA,
-makes CAS as above, and sweeps OUT from 0.45 V to VDDC. The range starts at
-0.45 V, just below the comparator's tail at the lowest common mode of
-1.14 V. It prints ratio_err_pct, the error of the output current against
-four times the input, of largest magnitude over the range, with its sign.
+makes CAS as above, and sweeps OUT from 0.45 V to VDDC. It prints
+ratio_err_pct, the error of the output current against four times the
+input, of largest magnitude over the range, with its sign.
+
+The range covers the loads that the 20 uA output feeds in the bias, such as
+a pfet diode about 0.7 V below VDDC. It does not cover the comparator's tail
+at the lowest common mode of 1.14 V. With the two devices of fr_diffpair at
+40 uA, the tail sits at 0.36 V at ss_cold, 0.40 V at tt and 0.43 V at ss_hot
+(ngspice on kit devices of the pair's size, outside the project). A deck of
+kit devices of this mirror's sizes, also outside the project, gives -0.06 %
+at 0.36 V at ss_cold, -0.18 % at tt and -0.92 % at ss_hot. A tail fed by
+this mirror therefore needs a row over its own range, which the comparator's
+bench must give.
 
 The figures below are from `signoff run signoff/primitives.toml` in
 `bash .ci/run` on a clean clone of commit 04677f2, on the extracted layout
@@ -86,7 +95,8 @@ At tt the extracted mirror carries 0.047 % more than four times its input
 with OUT at the input's own voltage, and 0.100 % more with OUT at VDDC, so
 the output's rise from V_IN (0.774 V) to VDDC adds 0.053 % (ngspice on
 build/extracted/fr_mirror.spice with the bench's bias, outside sign-off).
-The schematic reads 0.000 % at the matching point. The 0.047 % is read, from
+The schematic reads 0.000 % there (the same deck on
+build/xschem/fr_mirror.spice). The 0.047 % is read, from
 the layout and not from a separate run, as the VSS bus: the input unit sits
 in the middle of the row, farthest from the ring, so its source sits above
 those of the output units, and 60 uV times a gm/I of 8 per volt would give
@@ -94,10 +104,11 @@ it.
 
 The hand calculation of the rise takes one unit's output resistance from
 its small-signal values at the matching point, R = 1/gds3 + 1/gds1 +
-(gm3 + gmb3) / (gds3 gds1), with gds1 = 0.491 uS, gds3 = 0.727 uS, gm3 =
-98.4 uS and gmb3 = 19.7 uS at tt (schematic devices), so R = 334 Mohm, 83.6
-Mohm for the four output units. (1.8 V - 0.774 V) / 83.6 Mohm is 12.3 nA, or
-0.061 % of 20 uA, against the simulated 0.053 %. The hand figure is high
+(gm3 + gmb3) / (gds3 gds1), with gds1 = 0.490 uS, gds3 = 0.727 uS, gm3 =
+98.4 uS and gmb3 = 19.7 uS at tt (analysis/lavs/mirror.sp as run by
+analysis/lavs.tcl, on kit devices of the cell's sizes), so R = 335 Mohm,
+83.8 Mohm for the four output units. (1.8 V - 0.774 V) / 83.8 Mohm is
+12.2 nA, or 0.061 % of 20 uA, against the simulated 0.053 %. The hand figure is high
 because the cascode's conductance falls as its drain rises. doc/analysis.md
 (section Bias mirror) repeats this at the three main corners from its own
 runs on the schematic devices: the hand calculation gives 0.061, 0.052 and
