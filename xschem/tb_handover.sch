@@ -143,6 +143,12 @@ C {isource.sym} 1000 60 0 0 {name=Ibn value=20u}
 C {lab_pin.sym} 1000 30 0 1 {name=l80 lab=VH}
 C {lab_pin.sym} 1000 90 0 1 {name=l81 lab=IBN}
 C {code_shown.sym} 60 300 0 0 {name=control only_toplevel=false value="
+* the figures are a few mV on rails of 1.2 to 1.8 V, finer than the default
+* reltol of 1e-3 of a node voltage, so the solver runs at 1e-4; step_ns is
+* the largest time step, which the convergence runs halve
+.option reltol=1e-4
+.param step_ns=1
+.csparam step_ns=\{step_ns\}
 .control
 * each up move: the source-gate voltage of the follower with S off and VRAMP
 * forced, a run to the trip of an ideal comparator on VRAMP plus that voltage,
@@ -161,6 +167,8 @@ let level = v(PAUSE)
 set pause_mv = $&level
 let level = 2e6 * 1.65e-12
 set iramp_level = $&level
+let level = step_ns * 1e-9
+set tmax = $&level
 
 foreach move 1 2
   if $move = 1
@@ -206,16 +214,16 @@ foreach move 1 2
   alter @vrel[pwl] = [ 0 0 1 0 ]
   alter @vsoff[pwl] = [ 0 0 1 0 ]
   alter @iramp[pwl] = [ 0 0 100e-9 0 100.5e-9 $iramp_level ]
-  tran 0.5n 300n 0 1n
+  tran $tmax 300n 0 $tmax
   let t = time
   let c = v(VRAMP) + $vsg - v($rail) + ($margin)
-  let late = v(VRAMP) + $vsg - v($rail) + (-0.008)
+  let fault = v(VRAMP) + $vsg - v($rail) + (-0.008)
   let count = length(t)
   let k = 1
   let found = 0
-  let found_late = 0
+  let found_fault = 0
   let trip = 0
-  let trip_late = 0
+  let trip_fault = 0
   while k lt count
     if t[k] ge 100e-9
       if (found = 0) and (c[k] ge 0)
@@ -225,29 +233,29 @@ foreach move 1 2
         end
         let found = 1
       end
-      if (found_late = 0) and (late[k] ge 0)
-        let trip_late = t[k]
-        if late[k - 1] lt 0
-          let trip_late = t[k - 1] + (t[k] - t[k - 1]) * late[k - 1] / (late[k - 1] - late[k])
+      if (found_fault = 0) and (fault[k] ge 0)
+        let trip_fault = t[k]
+        if fault[k - 1] lt 0
+          let trip_fault = t[k - 1] + (t[k] - t[k - 1]) * fault[k - 1] / (fault[k - 1] - fault[k])
         end
-        let found_late = 1
+        let found_fault = 1
       end
     end
     let k = k + 1
   end
   let trip = trip * (trip ge 100e-9) + 100e-9 * (trip lt 100e-9)
-  let trip_late = trip_late * (trip_late ge 100e-9) + 100e-9 * (trip_late lt 100e-9)
+  let trip_fault = trip_fault * (trip_fault ge 100e-9) + 100e-9 * (trip_fault lt 100e-9)
   set found = $&found
-  set found_late = $&found_late
+  set found_fault = $&found_fault
   set trip = $&trip
-  set trip_late = $&trip_late
+  set trip_fault = $&trip_fault
 
 * the hand-over at the nominal pause, and 20 mV late where the pause is nominal
   foreach case 0 1
     let level = ($case = 0) and ($found = 1) and ($calibrated = 1)
     if $case = 1
-      let level = ($pause_mv = 0) and ($found_late = 1) and ($calibrated = 1)
-      set trip = $trip_late
+      let level = ($pause_mv = 0) and ($found_fault = 1) and ($calibrated = 1)
+      set trip = $trip_fault
     end
     set run = $&level
     if $run = 1
@@ -270,7 +278,7 @@ foreach move 1 2
       alter @iramp[pwl] = [ 0 0 100e-9 0 100.5e-9 $iramp_level $pause $iramp_level $pause_end 0 $resume 0 $resume_end $iramp_level ]
       alter @vrel[pwl] = [ 0 0 $pause 0 $rel_end $hi ]
       alter @vsoff[pwl] = [ 0 0 $soff 0 $soff_end $hi ]
-      tran 0.5n $stop 0 1n
+      tran $tmax $stop 0 $tmax
       meas tran vstart find v(VCORE) at=100e-9
       meas tran vlow min v(VCORE) from=100e-9 to=$stop
       meas tran vhigh max v(VCORE) from=100e-9 to=$stop
@@ -286,8 +294,8 @@ foreach move 1 2
           print handover_dip_mv
           print handover_reverse_ma
         else
-          let handover_reverse_late_ma = handover_reverse_ma
-          print handover_reverse_late_ma
+          let handover_reverse_fault_ma = handover_reverse_ma
+          print handover_reverse_fault_ma
         end
       end
     end
