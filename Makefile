@@ -63,17 +63,23 @@ unit:
 	tclsh tests/all.tcl
 
 # guard rings: a generator draws its ring as the cell CELL_ring, and a
-# reference ring is its own ring cell
+# reference ring is its own ring cell.  each ring is checked as the kind its
+# generator gives ring::draw; a cell left out of RING_KINDS goes to the check
+# without a kind, which fails
 RING_REFERENCES := fr_ring_ptap fr_ring_nwell
 RINGLESS := fr_mimarray
 RINGED := $(filter-out $(RINGLESS),$(CELLS))
+RING_KINDS := fr_pswitch_vl:ptap fr_pswitch_vm:ptap fr_pswitch_vh:ptap fr_diffpair:ptap fr_mirror:ptap \
+	fr_rladder:ptap fr_rladder_pd:ptap fr_pnp:ptap fr_ring_ptap:ptap fr_ring_nwell:ntap
 ring_cell = $(if $(filter $(1),$(RING_REFERENCES)),$(1),$(1)_ring)
+ring_kind = $(patsubst $(1):%,%,$(filter $(1):%,$(RING_KINDS)))
 
 .PHONY: ring
 ring: $(LAYOUTS)
 	@test -n "$(RINGED)" || { echo "ring: no cell with a ring in CELLS"; exit 1; }
 	@status=0; \
-	$(foreach cell,$(RINGED),python3 checks/ring_check.py build/layout/$(cell).gds $(call ring_cell,$(cell)) || status=1;) \
+	$(foreach cell,$(RINGED),python3 checks/ring_check.py build/layout/$(cell).gds \
+		$(call ring_cell,$(cell)):$(call ring_kind,$(cell)) || status=1;) \
 	exit $$status
 
 # port labels of the switch arrays against the datasheet's table of ports

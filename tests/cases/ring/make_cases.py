@@ -34,6 +34,19 @@ def frame(cell, layer, x1, y1, x2, y2, width, skip=()):
             paint(cell, layer, *box)
 
 
+def edit(cell, layer, cut=(), add=()):
+    shapes = cell.shapes(layout.layer(*LAYERS[layer]))
+    region = db.Region(shapes)
+    for box in cut:
+        area = db.Region(db.DBox(*box).to_itype(layout.dbu))
+        # contacts go whole
+        region = region.not_overlapping(area) if layer == "licon" else region - area
+    for box in add:
+        region.insert(db.DBox(*box).to_itype(layout.dbu))
+    shapes.clear()
+    shapes.insert(region)
+
+
 # magic centres its cuts in the row on the 5 nm grid
 def cuts(cell, x1, y1, x2, y2, upto=None):
     horizontal = x2 - x1 > y2 - y1
@@ -89,7 +102,7 @@ ring(layout.create_cell("ring_contacts_short"), cut_upto=10.0)
 
 ntap = layout.create_cell("ring_ntap")
 ring(ntap, implant="nsdm")
-frame(ntap, "nwell", -NWELL_UM, -NWELL_UM, 20.0 + NWELL_UM, 10.0 + NWELL_UM, TAP_UM + 2 * NWELL_UM)
+frame(ntap, "nwell", NWELL_UM, NWELL_UM, 20.0 - NWELL_UM, 10.0 - NWELL_UM, TAP_UM + 2 * NWELL_UM)
 
 implant_gap = layout.create_cell("ring_implant_gap")
 ring(implant_gap, implant_skip=("top",))
@@ -97,6 +110,45 @@ paint(implant_gap, "psdm", -TAP_UM - IMPLANT_UM, 10.0 - IMPLANT_UM, 9.5, 10.0 + 
 paint(implant_gap, "psdm", 10.5, 10.0 - IMPLANT_UM, 20.0 + TAP_UM + IMPLANT_UM, 10.0 + TAP_UM + IMPLANT_UM)
 
 paint(layout.create_cell("no_ring"), "met1", 0.0, 0.0, 20.0, 10.0)
+
+# joints of tap pieces: at a point, or through tap 5 nm, 0.145 um or 0.15 um
+# wide, where 0.15 um is the kit's least tap width (difftap.1)
+corner = layout.create_cell("ring_corner_point")
+ring(corner)
+edit(corner, "tap", cut=[(-TAP_UM, -TAP_UM, 0.0, 0.0)])
+
+# the bottom side right of x = 10 um steps up, so that it overlaps the left part by 0 to 0.15 um
+for name, overlap in (("ring_jog_point", 0.0), ("ring_jog_145", 0.145), ("ring_jog_150", 0.15)):
+    jog = layout.create_cell(name)
+    ring(jog)
+    rise = TAP_UM - overlap
+    edit(jog, "tap", cut=[(10.0, -TAP_UM, 20.0 + TAP_UM, 0.0)],
+         add=[(10.0, -overlap, 20.0 + TAP_UM, rise)])
+    edit(jog, "licon", cut=[(10.0, -TAP_UM, 20.0 + TAP_UM, 0.0)])
+    cuts(jog, 10.0 + ROW_STOP_UM - TAP_UM, rise - TAP_UM + CUT_INSET_UM, 20.0 + TAP_UM - ROW_STOP_UM, rise - CUT_INSET_UM)
+    paint(jog, "psdm", 10.0 - IMPLANT_UM, -TAP_UM - IMPLANT_UM, 20.0 + TAP_UM + IMPLANT_UM, rise + IMPLANT_UM)
+
+# a 0.14 um cut across the bottom side between two contacts, bridged along its outer edge
+for name, width in (("ring_sliver_005", 0.005), ("ring_sliver_145", 0.145), ("ring_sliver_150", 0.15)):
+    sliver = layout.create_cell(name)
+    ring(sliver)
+    edit(sliver, "tap", cut=[(9.93, -TAP_UM, 10.07, 0.0)], add=[(9.93, -TAP_UM, 10.07, -TAP_UM + width)])
+
+# the left side moved down and right, so that it overlaps the bottom side in a square
+# whose diagonal is the joint, 0.148 um or 0.156 um across
+for name, overlap in (("ring_diagonal_105", 0.105), ("ring_diagonal_110", 0.11)):
+    diagonal = layout.create_cell(name)
+    ring(diagonal)
+    edit(diagonal, "tap", cut=[(-TAP_UM, -TAP_UM, 0.0, 10.0 + TAP_UM)],
+         add=[(-TAP_UM, -overlap, overlap, 10.0 + TAP_UM)])
+
+# a p-tap ring drawn in nsdm and without n-well
+ring(layout.create_cell("ring_ptap_nsdm"), implant="nsdm")
+
+# a second closed ring inside the first
+loops = layout.create_cell("ring_two_loops")
+ring(loops)
+ring(loops, x1=2.0, y1=2.0, x2=18.0, y2=8.0)
 
 os.makedirs(sys.argv[1], exist_ok=True)
 layout.write(os.path.join(sys.argv[1], "rings.gds"))

@@ -66,7 +66,8 @@ figures in doc/diffpair.md and doc/mirror.md. doc/mimarray.md, doc/rladder.md,
 doc/pnp.md and doc/ring.md give the passive cells, the bipolar pair and the
 rings. checks/ring_check.py, a KLayout Python script that `make ring` runs on
 the ring of every built layout, fails where a ring's tap, implant or contact
-row does not close into one loop.
+row does not close into one loop, or where its implant or n-well is not that
+of its kind.
 
 ## Hand analysis
 

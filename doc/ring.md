@@ -35,16 +35,35 @@ the CI run of commit dfe887f.
 ## Ring check
 
 A missing segment of a guard ring changes no netlist, so neither LVS nor
-extraction can see it. checks/ring_check.py reads a GDS and the names of its
-ring cells and fails, naming the cell and the stretch of the ring that is
-open, wherever the tap diffusion (65/44), the select implant over it (psdm or
-nsdm) or the row of contacts (licon) does not close into one loop, that is
-one merged polygon with one hole. Contacts are separate cuts, so each is grown
-by half of 0.40 um, the largest gap allowed between neighbours: the gap at a
-corner of a ring::draw ring is at most 0.39 um, and one missing cut inside a
-row leaves 0.51 um. `make ring` runs the check on the ring of every built
-layout, and `make test` runs it as one of its steps. The metal over the ring
-and the n-well under an n-tap ring are not checked.
+extraction can see it. checks/ring_check.py reads a GDS and its ring cells,
+each given with the kind it is meant to be (`CELL:ptap` or `CELL:ntap`), and
+fails, naming the cell and the stretch at fault, wherever one of the
+conditions below does not hold. A ring given without a kind, or with another
+kind, fails. A loop is one merged polygon with one hole, so a cell that holds
+two closed rings fails too, and both are named.
+
+| Layer | Condition |
+| --- | --- |
+| tap (65/44) | closes into one loop through tap at least 0.15 um wide |
+| psdm or nsdm | the implant of the kind covers the tap and closes into one loop |
+| the other implant | does not overlap the tap |
+| nwell (64/20) | holds the whole of an n-tap ring, and none of a p-tap ring |
+| licon | the contacts over the tap close into one loop |
+
+The tap width of 0.15 um is rule difftap.1 of the kit. Pieces that meet only
+at a point, or through a joint or sliver narrower than that, are not joined,
+because the tap is shrunk by just under half the width before its loop is
+counted. The corners are cut in that shrink, so that a joint across a corner
+is measured along its diagonal, as the kit's KLayout deck measures width.
+Contacts are separate cuts, so each is grown by half of 0.40 um, the largest
+gap allowed between neighbours: the gap at a corner of a ring::draw ring is
+at most 0.39 um, and one missing cut inside a row leaves 0.51 um.
+
+`make ring` runs the check on the ring of every built layout, each as the
+kind that its generator gives ring::draw, which RING_KINDS in the Makefile
+lists. fr_ring_nwell is an n-tap ring, and every other ring is p-tap. `make
+test` runs it as one of its steps. The metal over the ring is not checked,
+and neither is n-well drawn outside the ring cell.
 
 ## Sign-off
 
