@@ -92,6 +92,16 @@ ports: $(SWITCHES:%=build/layout/%.gds)
 	$(foreach cell,$(SWITCHES),python3 checks/ports.py $(PORTS_DOC) build/layout/$(cell).gds $(cell) || status=1;) \
 	exit $$status
 
+# matched sets of the common-centroid cells, as checks/centroid.toml lists them
+CENTROID_CELLS := fr_diffpair fr_mirror fr_mimarray fr_pnp
+
+.PHONY: centroid
+centroid: $(CENTROID_CELLS:%=build/layout/%.gds)
+	@test -n "$(CENTROID_CELLS)" || { echo "centroid: no cell in CENTROID_CELLS"; exit 1; }
+	@status=0; \
+	$(foreach cell,$(CENTROID_CELLS),python3 checks/centroid.py checks/centroid.toml build/layout/$(cell).gds $(cell) || status=1;) \
+	exit $$status
+
 signoff: all
 	for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
 

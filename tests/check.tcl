@@ -68,6 +68,10 @@ step "make ring" [expr {$code == 0}]
 lassign [run make ports] code last
 step "make ports" [expr {$code == 0}]
 
+# matched sets of the common-centroid cells
+lassign [run make centroid] code last
+step "make centroid" [expr {$code == 0}]
+
 # generated reports are committed and must be what their generators write
 foreach report {analysis/switch.txt doc/analysis.md} {
     lassign [run git status --porcelain -- $report] code last

@@ -24,7 +24,7 @@ and calls `make test`.
 | Magic 8.3 | layout generators (batch mode), extraction |
 | xschem 3.4 | schematics, symbols and testbenches, netlisted to SPICE |
 | ngspice 45 | sizing runs and benches |
-| KLayout 0.30 Python module | the guard-ring check (checks/ring_check.py) and the port-label check (checks/ports.py) |
+| KLayout 0.30 Python module | the guard-ring check (checks/ring_check.py), the port-label check (checks/ports.py) and the common-centroid check (checks/centroid.py) |
 | markdown-it-py | the port-label check reads its table from the datasheet |
 | python3 3.11 and tcllib | the limits files, read with tomllib and handed to Tcl as JSON (analysis/limits.tcl) |
 | signoff | the project's sign-off: DRC, LVS, extraction and the specification's rows over corners |
@@ -67,7 +67,10 @@ doc/pnp.md and doc/ring.md give the passive cells, the bipolar pair and the
 rings. checks/ring_check.py, a KLayout Python script that `make ring` runs on
 the ring of every built layout, fails where a ring's tap, implant or contact
 row does not close into one loop, or where its implant or n-well is not that
-of its kind.
+of its kind. checks/centroid.py, which `make centroid` runs on fr_diffpair,
+fr_mirror, fr_mimarray and fr_pnp, fails where the centroids of a matched
+set's gates, plates or emitters lie further apart than half the shift of one
+device moved by one pitch (doc/centroid.md).
 
 ## Hand analysis
 
