@@ -143,10 +143,10 @@ C {isource.sym} 1000 60 0 0 {name=Ibn value=20u}
 C {lab_pin.sym} 1000 30 0 1 {name=l80 lab=VH}
 C {lab_pin.sym} 1000 90 0 1 {name=l81 lab=IBN}
 C {code_shown.sym} 60 300 0 0 {name=control only_toplevel=false value="
-* the figures are a few mV on rails of 1.2 to 1.8 V, finer than the default
-* reltol of 1e-3 of a node voltage, so the solver runs at 1e-4; step_ns is
-* the largest time step, which the convergence runs halve
-.option reltol=1e-4
+* the figures are a few mV on rails of 1.2 to 1.8 V, far finer than the
+* default reltol of 1e-3 of a node voltage, so the solver runs at 1e-5; step_ns
+* is the largest time step, which the convergence runs halve
+.option reltol=1e-5
 .param step_ns=1
 .csparam step_ns=\{step_ns\}
 .control
