@@ -44,9 +44,9 @@ unreadable GDS or table. Gates, plates and emitters must be Manhattan.
 
 ## Results
 
-The figures are from `make centroid` on the layouts that the generators of
-commit c27b2a1 draw. Each member's centroid is given in the cell's own
-coordinates, and both members of every set lie on the same point.
+The figures are from `make centroid` at commit faf7c79, on layouts that the
+generators draw as they did at c27b2a1. Each member's centroid is given in the
+cell's own coordinates, and both members of every set lie on the same point.
 
 | Cell | Set | Members (devices) | Centroid | Distance | Pitch | Limit |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -68,3 +68,12 @@ uniquely.
 | --- | --- | --- | --- | --- |
 | diffpair_swap | the first A finger of the first row and the first B finger of the second row change places | A (0.000, 14.893) um, B (0.000, 10.647) um | 4.247 um | 0.190 um |
 | mirror_input_end | the input unit is the first of the mirror row, not the middle one | input (-33.120, 4.400) um, output (8.280, 4.400) um | 41.400 um | 0.517 um |
+
+The fault figures agree with the geometry. The two gate rows of fr_diffpair
+lie at y = 6.40 and 19.14 um, 12.74 um apart, so trading one of six fingers
+between the rows moves each device's centroid by 12.74 / 6 = 2.12 um, in
+opposite senses, and the two centroids 4.25 um apart. The units of
+fr_mirror's mirror row lie 8.28 um apart. The input unit (two fingers) moves
+four places, 33.12 um, and the output unit that takes its place moves the
+centroid of the eight output fingers by 33.12 x 2 / 8 = 8.28 um the other
+way, 41.40 um in all.
