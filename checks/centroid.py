@@ -8,6 +8,8 @@ import tomllib
 
 import klayout.db as db
 
+from gds import Failure, read_cell
+
 LAYERS = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
           "li": (67, 20), "mcon": (67, 44), "metal1": (68, 20), "via": (68, 44), "metal2": (69, 20),
           "via2": (69, 44), "metal3": (70, 20), "via3": (70, 44), "metal4": (71, 20), "via4": (71, 44),
@@ -20,10 +22,6 @@ LABELS = {"poly": (66, 5), "li": (67, 5), "metal1": (68, 5), "metal2": (69, 5), 
 DEVICES = {"mos": {"area": "G", "terminals": {"gate": ("G",), "drain": ("S", "D")}},
            "mim": {"area": "A", "terminals": {"top": ("A",), "bottom": ("B",)}},
            "pnp": {"area": "A", "terminals": {"emitter": ("A",), "base": ("C",)}}}
-
-
-class Failure(Exception):
-    pass
 
 
 def point(x, y):
@@ -76,16 +74,7 @@ def read_table(path, name):
 
 
 def extract(path, name):
-    if not os.path.isfile(path):
-        raise Failure(f"{path}: no such file")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise Failure(f"{path}: cannot read ({error})")
-    cell = layout.cell(name)
-    if cell is None:
-        raise Failure(f"{name}: not in {path}")
+    layout, cell = read_cell(path, name)
 
     # flat, so that every terminal's shapes lie in the top circuit
     cell.flatten(True)

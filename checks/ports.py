@@ -1,20 +1,17 @@
 # python3 checks/ports.py DOC GDS CELL
 
-import os
 import sys
 
 import klayout.db as db
 from markdown_it import MarkdownIt
+
+from gds import Failure, read_cell
 
 # magic writes a port label as a text on its metal's label datatype.  the pin
 # shape (datatype 16) is written from the same label on the same metal and
 # carries no name, so the texts alone are checked
 LABELS = {"metal1": (68, 5), "metal2": (69, 5), "metal3": (70, 5), "metal4": (71, 5), "metal5": (72, 5)}
 NAMES = {layer: name for name, layer in LABELS.items()}
-
-
-class Failure(Exception):
-    pass
 
 
 def layer_name(layer):
@@ -73,16 +70,7 @@ def port_table(path):
 
 # text to the layers it is written on, from the cell's own shapes
 def cell_labels(path, name):
-    if not os.path.isfile(path):
-        raise Failure(f"{path}: no such file")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise Failure(f"{path}: cannot read ({error})")
-    cell = layout.cell(name)
-    if cell is None:
-        raise Failure(f"{name}: not in {path}")
+    layout, cell = read_cell(path, name)
 
     labels = {}
     for index in layout.layer_indexes():
