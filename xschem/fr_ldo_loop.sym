@@ -11,7 +11,8 @@ L 4 -80 -110 80 -110 {}
 L 4 80 -110 80 110 {}
 L 4 80 110 -80 110 {}
 L 4 -80 110 -80 -110 {}
-L 4 -100 -90 -80 -90 {}
+L 4 0 -130 0 -110 {}
+L 4 0 110 0 130 {}
 L 4 -100 -70 -80 -70 {}
 L 4 -100 -50 -80 -50 {}
 L 4 -100 -30 -80 -30 {}
@@ -20,38 +21,37 @@ L 4 -100 10 -80 10 {}
 L 4 -100 30 -80 30 {}
 L 4 -100 50 -80 50 {}
 L 4 -100 70 -80 70 {}
-L 4 -100 90 -80 90 {}
-L 4 80 -90 100 -90 {}
 L 4 80 -70 100 -70 {}
 L 4 80 -50 100 -50 {}
 L 4 80 -30 100 -30 {}
-B 5 -102.5 -92.5 -97.5 -87.5 {name=VDDC dir=inout}
-B 5 -102.5 -72.5 -97.5 -67.5 {name=VSS dir=inout}
-B 5 -102.5 -52.5 -97.5 -47.5 {name=VCORE dir=inout}
-B 5 -102.5 -32.5 -97.5 -27.5 {name=VRAMP dir=inout}
-B 5 -102.5 -12.5 -97.5 -7.5 {name=IBN dir=inout}
-B 5 -102.5 7.5 -97.5 12.5 {name=EN dir=inout}
-B 5 -102.5 27.5 -97.5 32.5 {name=DH dir=inout}
-B 5 -102.5 47.5 -97.5 52.5 {name=PRE dir=inout}
-B 5 -102.5 67.5 -97.5 72.5 {name=PSET dir=inout}
-B 5 -102.5 87.5 -97.5 92.5 {name=YP dir=inout}
-B 5 97.5 -92.5 102.5 -87.5 {name=GM dir=inout}
-B 5 97.5 -72.5 102.5 -67.5 {name=GH dir=inout}
-B 5 97.5 -52.5 102.5 -47.5 {name=NB dir=inout}
-B 5 97.5 -32.5 102.5 -27.5 {name=PB dir=inout}
-T {VDDC} -75 -97.5 0 0 0.2 0.2 {}
-T {VSS} -75 -77.5 0 0 0.2 0.2 {}
-T {VCORE} -75 -57.5 0 0 0.2 0.2 {}
-T {VRAMP} -75 -37.5 0 0 0.2 0.2 {}
-T {IBN} -75 -17.5 0 0 0.2 0.2 {}
-T {EN} -75 2.5 0 0 0.2 0.2 {}
-T {DH} -75 22.5 0 0 0.2 0.2 {}
-T {PRE} -75 42.5 0 0 0.2 0.2 {}
-T {PSET} -75 62.5 0 0 0.2 0.2 {}
-T {YP} -75 82.5 0 0 0.2 0.2 {}
-T {GM} 75 -97.5 0 1 0.2 0.2 {}
-T {GH} 75 -77.5 0 1 0.2 0.2 {}
-T {NB} 75 -57.5 0 1 0.2 0.2 {}
-T {PB} 75 -37.5 0 1 0.2 0.2 {}
-T {@symname} 0 115 0 0 0.2 0.2 {hcenter=true}
-T {@name} 0 -130 0 0 0.2 0.2 {hcenter=true}
+L 4 80 -10 100 -10 {}
+B 5 -2.5 -132.5 2.5 -127.5 {name=VDDC dir=inout}
+B 5 -2.5 127.5 2.5 132.5 {name=VSS dir=inout}
+B 5 -102.5 -72.5 -97.5 -67.5 {name=VCORE dir=in}
+B 5 -102.5 -52.5 -97.5 -47.5 {name=VRAMP dir=in}
+B 5 -102.5 -32.5 -97.5 -27.5 {name=IBN dir=in}
+B 5 -102.5 -12.5 -97.5 -7.5 {name=EN dir=in}
+B 5 -102.5 7.5 -97.5 12.5 {name=DH dir=in}
+B 5 -102.5 27.5 -97.5 32.5 {name=PRE dir=in}
+B 5 -102.5 47.5 -97.5 52.5 {name=PSET dir=in}
+B 5 -102.5 67.5 -97.5 72.5 {name=YP dir=in}
+B 5 97.5 -72.5 102.5 -67.5 {name=GM dir=out}
+B 5 97.5 -52.5 102.5 -47.5 {name=GH dir=out}
+B 5 97.5 -32.5 102.5 -27.5 {name=NB dir=out}
+B 5 97.5 -12.5 102.5 -7.5 {name=PB dir=out}
+T {VDDC} 0 -105 0 0 0.2 0.2 {hcenter=true}
+T {VSS} 0 90 0 0 0.2 0.2 {hcenter=true}
+T {VCORE} -75 -77.5 0 0 0.2 0.2 {}
+T {VRAMP} -75 -57.5 0 0 0.2 0.2 {}
+T {IBN} -75 -37.5 0 0 0.2 0.2 {}
+T {EN} -75 -17.5 0 0 0.2 0.2 {}
+T {DH} -75 2.5 0 0 0.2 0.2 {}
+T {PRE} -75 22.5 0 0 0.2 0.2 {}
+T {PSET} -75 42.5 0 0 0.2 0.2 {}
+T {YP} -75 62.5 0 0 0.2 0.2 {}
+T {GM} 75 -77.5 0 1 0.2 0.2 {}
+T {GH} 75 -57.5 0 1 0.2 0.2 {}
+T {NB} 75 -37.5 0 1 0.2 0.2 {}
+T {PB} 75 -17.5 0 1 0.2 0.2 {}
+T {@symname} 0 135 0 0 0.2 0.2 {hcenter=true}
+T {@name} 0 -155 0 0 0.2 0.2 {hcenter=true}

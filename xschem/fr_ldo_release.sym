@@ -7,45 +7,45 @@ template="name=X1"
 V {}
 S {}
 E {}
-L 4 -80 -120 80 -120 {}
-L 4 80 -120 80 100 {}
-L 4 80 100 -80 100 {}
-L 4 -80 100 -80 -120 {}
-L 4 -100 -100 -80 -100 {}
-L 4 -100 -80 -80 -80 {}
-L 4 -100 -60 -80 -60 {}
-L 4 -100 -40 -80 -40 {}
-L 4 -100 -20 -80 -20 {}
-L 4 80 -20 100 -20 {}
-L 4 80 20 100 20 {}
-L 4 -100 0 -80 0 {}
-L 4 -100 20 -80 20 {}
-L 4 -100 40 -80 40 {}
-L 4 -100 60 -80 60 {}
-L 4 -100 80 -80 80 {}
-B 5 -102.5 -102.5 -97.5 -97.5 {name=VDDC dir=inout}
-B 5 -102.5 -82.5 -97.5 -77.5 {name=VSS dir=inout}
-B 5 -102.5 -62.5 -97.5 -57.5 {name=VL dir=inout}
-B 5 -102.5 -42.5 -97.5 -37.5 {name=VM dir=inout}
-B 5 -102.5 -22.5 -97.5 -17.5 {name=VH dir=inout}
-B 5 97.5 -22.5 102.5 -17.5 {name=GL dir=inout}
-B 5 97.5 17.5 102.5 22.5 {name=GM dir=inout}
-B 5 -102.5 -2.5 -97.5 2.5 {name=IBN dir=inout}
-B 5 -102.5 17.5 -97.5 22.5 {name=EN dir=inout}
-B 5 -102.5 37.5 -97.5 42.5 {name=SM dir=inout}
-B 5 -102.5 57.5 -97.5 62.5 {name=REL dir=inout}
-B 5 -102.5 77.5 -97.5 82.5 {name=SOFF dir=inout}
-T {VDDC} -75 -106 0 0 0.15 0.15 {}
-T {VSS} -75 -86 0 0 0.15 0.15 {}
-T {VL} -75 -66 0 0 0.15 0.15 {}
-T {VM} -75 -46 0 0 0.15 0.15 {}
-T {VH} -75 -26 0 0 0.15 0.15 {}
-T {GL} 75 -26 0 1 0.15 0.15 {}
-T {GM} 75 14 0 1 0.15 0.15 {}
-T {IBN} -75 -6 0 0 0.15 0.15 {}
-T {EN} -75 14 0 0 0.15 0.15 {}
-T {SM} -75 34 0 0 0.15 0.15 {}
-T {REL} -75 54 0 0 0.15 0.15 {}
-T {SOFF} -75 74 0 0 0.15 0.15 {}
+L 4 -100 -80 100 -80 {}
+L 4 100 -80 100 80 {}
+L 4 100 80 -100 80 {}
+L 4 -100 80 -100 -80 {}
+L 4 -60 -100 -60 -80 {}
+L 4 -20 -100 -20 -80 {}
+L 4 20 -100 20 -80 {}
+L 4 60 -100 60 -80 {}
+L 4 0 80 0 100 {}
+L 4 -120 -40 -100 -40 {}
+L 4 -120 -20 -100 -20 {}
+L 4 -120 0 -100 0 {}
+L 4 -120 20 -100 20 {}
+L 4 -120 40 -100 40 {}
+L 4 100 -40 120 -40 {}
+L 4 100 -20 120 -20 {}
+B 5 -62.5 -102.5 -57.5 -97.5 {name=VDDC dir=inout}
+B 5 -22.5 -102.5 -17.5 -97.5 {name=VL dir=inout}
+B 5 17.5 -102.5 22.5 -97.5 {name=VM dir=inout}
+B 5 57.5 -102.5 62.5 -97.5 {name=VH dir=inout}
+B 5 -2.5 97.5 2.5 102.5 {name=VSS dir=inout}
+B 5 -122.5 -42.5 -117.5 -37.5 {name=IBN dir=in}
+B 5 -122.5 -22.5 -117.5 -17.5 {name=EN dir=in}
+B 5 -122.5 -2.5 -117.5 2.5 {name=SM dir=in}
+B 5 -122.5 17.5 -117.5 22.5 {name=REL dir=in}
+B 5 -122.5 37.5 -117.5 42.5 {name=SOFF dir=in}
+B 5 117.5 -42.5 122.5 -37.5 {name=GL dir=out}
+B 5 117.5 -22.5 122.5 -17.5 {name=GM dir=out}
+T {VDDC} -60 -75 0 0 0.2 0.2 {hcenter=true}
+T {VL} -20 -75 0 0 0.2 0.2 {hcenter=true}
+T {VM} 20 -75 0 0 0.2 0.2 {hcenter=true}
+T {VH} 60 -75 0 0 0.2 0.2 {hcenter=true}
+T {VSS} 0 60 0 0 0.2 0.2 {hcenter=true}
+T {IBN} -95 -47.5 0 0 0.2 0.2 {}
+T {EN} -95 -27.5 0 0 0.2 0.2 {}
+T {SM} -95 -7.5 0 0 0.2 0.2 {}
+T {REL} -95 12.5 0 0 0.2 0.2 {}
+T {SOFF} -95 32.5 0 0 0.2 0.2 {}
+T {GL} 95 -47.5 0 1 0.2 0.2 {}
+T {GM} 95 -27.5 0 1 0.2 0.2 {}
 T {@symname} 0 105 0 0 0.2 0.2 {hcenter=true}
-T {@name} 0 -140 0 0 0.2 0.2 {hcenter=true}
+T {@name} 0 -125 0 0 0.2 0.2 {hcenter=true}
