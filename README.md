@@ -7,10 +7,18 @@ while the island keeps running. The locked specification is in
 signoff/*.limits.toml, and doc/ holds the datasheets of the finished cells and
 the design review table.
 
+fr_selector connects VCORE to VL, VM or VH through a pfet switch array for
+each rail. On a move the target rail's array is driven as the pass device of
+an LDO whose target follows a controlled ramp, so VCORE moves at a bounded
+slope and no current flows back into the rail being left. doc/selector.md
+gives its ports and which of its parts are built. The switch arrays are drawn
+and the LDO driver (doc/ldo.md) is a schematic, while the comparator, ramp
+generator, bias and sequencer are not drawn yet.
+
 ## Commands
 
     make          # every layout, netlist, view and report into build/
-    make test     # the project's tests, then signoff on every configuration
+    make test     # the project's tests, then signoff on signoff/primitives.toml
 
 Both commands do all set-up on a fresh machine of the project's kind.
 `make test` prints the open items of signoff/pending and ends with a line
@@ -35,7 +43,43 @@ line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that every failing item stands in signoff/pending with its reason, and
 no release is cut while that list holds a row.
 
-## Layout
+## Sign-off and results
+
+| Configuration | Contents | Run by |
+| --- | --- | --- |
+| signoff/primitives.toml | the primitives: DRC, LVS, extraction and their benches over corners | `make test` and CI |
+| signoff/selector.toml | fr_ldo on its schematic with the arrays' extraction, the loop and hand-over benches | `signoff sim`, not in CI yet |
+
+`signoff run signoff/primitives.toml` writes build/signoff/primitives/, which
+holds report.json (the verdict, every figure and every check with its items)
+and spec/table.md (one line a row, with its limit, worst value and corner).
+Each run empties that folder first.
+
+One bench at one corner, while designing:
+
+    make
+    signoff sim signoff/selector.toml loop --corner tt
+    signoff sim signoff/primitives.toml mirror --corner ss_hot
+    signoff sim signoff/selector.toml handover --corner tt --at iload=0.01
+
+`signoff sim` prints every figure the bench prints and leaves
+build/signoff/CONFIG.sim.BENCH/spec/table.md, values.csv and, under
+spec/BENCH/, each run's deck (run.sp) and log (run.log). `--at` sets a bench
+parameter to one or more values, and `--corner` takes a list such as
+`tt,ss_hot,ff_cold`. The bench names are the [[bench]] entries of each
+configuration.
+
+## Looking at a layout
+
+`make` writes every layout to build/layout/ as GDS and as Magic cells.
+
+    klayout -l $PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp build/layout/fr_diffpair.gds
+    cd build/layout && magic -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc fr_diffpair
+
+The first uses the kit's layer properties, and the second opens the Magic
+cell with the kit's technology.
+
+## Folders
 
 | Folder | Contents |
 | --- | --- |
