@@ -4,49 +4,111 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} 80 -1100 0 1 {name=p1 lab=VDDC}
-C {iopin.sym} 80 -1070 0 1 {name=p2 lab=VSS}
-C {iopin.sym} 80 -1040 0 1 {name=p3 lab=VSSB}
-C {iopin.sym} 80 -1010 0 1 {name=p4 lab=VCORE}
-C {iopin.sym} 80 -980 0 1 {name=p5 lab=VRAMP}
-C {iopin.sym} 80 -950 0 1 {name=p6 lab=VL}
-C {iopin.sym} 80 -920 0 1 {name=p7 lab=VM}
-C {iopin.sym} 80 -890 0 1 {name=p8 lab=VH}
-C {iopin.sym} 80 -860 0 1 {name=p9 lab=GL}
-C {iopin.sym} 80 -830 0 1 {name=p10 lab=GM}
-C {iopin.sym} 80 -800 0 1 {name=p11 lab=GH}
-C {iopin.sym} 80 -770 0 1 {name=p12 lab=IBN}
-C {iopin.sym} 80 -740 0 1 {name=p13 lab=EN}
-C {iopin.sym} 80 -710 0 1 {name=p14 lab=DH}
-C {iopin.sym} 80 -680 0 1 {name=p15 lab=SM}
-C {iopin.sym} 80 -650 0 1 {name=p16 lab=PRE}
-C {iopin.sym} 80 -620 0 1 {name=p17 lab=PSET}
-C {iopin.sym} 80 -590 0 1 {name=p18 lab=REL}
-C {iopin.sym} 80 -560 0 1 {name=p19 lab=SOFF}
-C {iopin.sym} 80 -530 0 1 {name=p20 lab=RDY}
-T {loop core} 500 -960 0 0 0.4 0.4 {}
-C {fr_ldo_loop.sym} 600 -800 0 0 {name=xloop}
-C {lab_pin.sym} 500 -890 0 0 {name=l1 lab=VDDC}
-C {lab_pin.sym} 500 -870 0 0 {name=l2 lab=VSS}
-C {lab_pin.sym} 500 -850 0 0 {name=l3 lab=VCORE}
-C {lab_pin.sym} 500 -830 0 0 {name=l4 lab=VRAMP}
-C {lab_pin.sym} 500 -810 0 0 {name=l5 lab=IBN}
-C {lab_pin.sym} 500 -790 0 0 {name=l6 lab=EN}
-C {lab_pin.sym} 500 -770 0 0 {name=l7 lab=DH}
-C {lab_pin.sym} 500 -750 0 0 {name=l8 lab=PRE}
-C {lab_pin.sym} 500 -730 0 0 {name=l9 lab=PSET}
-C {lab_pin.sym} 500 -710 0 0 {name=l10 lab=YP}
-C {lab_pin.sym} 700 -890 0 1 {name=l11 lab=GM}
-C {lab_pin.sym} 700 -870 0 1 {name=l12 lab=GH}
-C {lab_pin.sym} 700 -850 0 1 {name=l13 lab=NB}
-C {lab_pin.sym} 700 -830 0 1 {name=l14 lab=PB}
-T {pull-down path} 1000 -960 0 0 0.4 0.4 {}
-C {fr_rladder_pd.sym} 1100 -800 0 0 {name=xpulldown}
-C {lab_pin.sym} 1020 -860 0 0 {name=l15 lab=PD_D}
-C {lab_pin.sym} 1020 -820 0 0 {name=l16 lab=PD_M}
-C {lab_pin.sym} 1020 -780 0 0 {name=l17 lab=VCORE}
-C {lab_pin.sym} 1020 -740 0 0 {name=l18 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1320 -800 0 0 {name=XPD
+T {pull-down path} 180 -450 0 0 0.4 0.4 {}
+T {preset} 680 -360 0 0 0.4 0.4 {}
+T {loop} 1120 -870 0 0 0.4 0.4 {}
+T {release of S's gate} 1720 -850 0 0 0.4 0.4 {}
+T {settling} 2260 -540 0 0 0.4 0.4 {}
+T {XRELBIAS is three quarters of XPBREF for about
+20 uA into the release's diode, because PB carries
+21 uA at tt and this drain sits at a higher voltage.} 1180 -560 0 0 0.25 0.25 {}
+N 100 -900 2240 -900 {lab=VDDC}
+N 100 -100 2240 -100 {lab=VSS}
+N 100 -750 1000 -750 {lab=VRAMP}
+N 100 -730 1000 -730 {lab=IBN}
+N 100 -710 1000 -710 {lab=EN}
+N 100 -690 1000 -690 {lab=DH}
+N 100 -670 1000 -670 {lab=PRE}
+N 100 -650 1000 -650 {lab=PSET}
+N 760 -480 960 -480 {lab=YP}
+N 960 -480 960 -630 {lab=YP}
+N 960 -630 1000 -630 {lab=YP}
+N 660 -380 660 -100 {lab=VSS}
+N 620 -540 620 -620 {lab=VDDC}
+N 620 -620 760 -620 {lab=VDDC}
+N 660 -540 660 -600 {lab=VM}
+N 660 -600 760 -600 {lab=VM}
+N 700 -540 700 -580 {lab=VH}
+N 700 -580 760 -580 {lab=VH}
+N 100 -280 250 -280 {lab=VCORE}
+N 250 -360 230 -360 {lab=PD_D}
+N 230 -360 230 -400 {lab=PD_D}
+N 230 -400 500 -400 {lab=PD_D}
+N 500 -400 500 -290 {lab=PD_D}
+N 250 -240 230 -240 {lab=VSS}
+N 230 -240 230 -100 {lab=VSS}
+N 500 -260 540 -260 {lab=VSS}
+N 500 -230 500 -160 {lab=VSSB}
+N 500 -160 420 -160 {lab=VSSB}
+N 1100 -830 1100 -900 {lab=VDDC}
+N 1100 -570 1100 -100 {lab=VSS}
+N 1200 -710 1400 -710 {lab=PB}
+N 1440 -740 1440 -900 {lab=VDDC}
+N 1440 -710 1480 -710 {lab=VDDC}
+N 1440 -680 1440 -620 {lab=REL_BIAS}
+N 1440 -620 1640 -620 {lab=REL_BIAS}
+N 1700 -680 1700 -900 {lab=VDDC}
+N 1740 -680 1740 -760 {lab=VL}
+N 1740 -760 1960 -760 {lab=VL}
+N 1780 -680 1780 -740 {lab=VM}
+N 1780 -740 1960 -740 {lab=VM}
+N 1820 -680 1820 -720 {lab=VH}
+N 1820 -720 1960 -720 {lab=VH}
+N 1760 -480 1760 -100 {lab=VSS}
+N 2240 -470 2240 -900 {lab=VDDC}
+N 2240 -290 2240 -100 {lab=VSS}
+N 2340 -410 2500 -410 {lab=RDY}
+C {iopin.sym} 100 -900 0 1 {name=p1 lab=VDDC}
+C {iopin.sym} 100 -100 0 1 {name=p2 lab=VSS}
+C {iopin.sym} 420 -160 0 1 {name=p3 lab=VSSB}
+C {iopin.sym} 100 -280 0 1 {name=p4 lab=VCORE}
+C {iopin.sym} 100 -750 0 1 {name=p5 lab=VRAMP}
+C {iopin.sym} 1960 -760 0 0 {name=p6 lab=VL}
+C {iopin.sym} 1960 -740 0 0 {name=p7 lab=VM}
+C {iopin.sym} 1960 -720 0 0 {name=p8 lab=VH}
+C {iopin.sym} 2500 -820 0 0 {name=p9 lab=GL}
+C {iopin.sym} 2500 -790 0 0 {name=p10 lab=GM}
+C {iopin.sym} 2500 -760 0 0 {name=p11 lab=GH}
+C {iopin.sym} 100 -730 0 1 {name=p12 lab=IBN}
+C {iopin.sym} 100 -710 0 1 {name=p13 lab=EN}
+C {iopin.sym} 100 -690 0 1 {name=p14 lab=DH}
+C {iopin.sym} 100 -580 0 1 {name=p15 lab=SM}
+C {iopin.sym} 100 -670 0 1 {name=p16 lab=PRE}
+C {iopin.sym} 100 -650 0 1 {name=p17 lab=PSET}
+C {iopin.sym} 100 -550 0 1 {name=p18 lab=REL}
+C {iopin.sym} 100 -520 0 1 {name=p19 lab=SOFF}
+C {iopin.sym} 2500 -410 0 0 {name=p20 lab=RDY}
+C {fr_ldo_preset.sym} 660 -460 0 0 {name=xpreset}
+C {lab_pin.sym} 760 -620 0 1 {name=l1 lab=VDDC}
+C {lab_pin.sym} 760 -600 0 1 {name=l2 lab=VM}
+C {lab_pin.sym} 760 -580 0 1 {name=l3 lab=VH}
+C {lab_pin.sym} 560 -480 0 0 {name=l4 lab=NB}
+C {lab_pin.sym} 560 -460 0 0 {name=l5 lab=PB}
+C {lab_pin.sym} 560 -440 0 0 {name=l6 lab=DH}
+C {fr_rladder_pd.sym} 330 -300 0 0 {name=xpulldown}
+C {noconn.sym} 250 -320 0 0 {name=l7}
+C {lab_pin.sym} 460 -260 0 0 {name=l8 lab=EN}
+C {lab_pin.sym} 540 -260 0 1 {name=l9 lab=VSS}
+C {fr_ldo_loop.sym} 1100 -700 0 0 {name=xloop}
+C {lab_pin.sym} 1000 -770 0 0 {name=l10 lab=VCORE}
+C {lab_pin.sym} 1200 -770 0 1 {name=l11 lab=GM}
+C {lab_pin.sym} 1200 -750 0 1 {name=l12 lab=GH}
+C {lab_pin.sym} 1200 -730 0 1 {name=l13 lab=NB}
+C {lab_pin.sym} 1200 -710 0 1 {name=l25 lab=PB}
+C {lab_pin.sym} 1480 -710 0 1 {name=l14 lab=VDDC}
+C {fr_ldo_release.sym} 1760 -580 0 0 {name=xrelease}
+C {lab_pin.sym} 1640 -600 0 0 {name=l15 lab=EN}
+C {lab_pin.sym} 1640 -580 0 0 {name=l16 lab=SM}
+C {lab_pin.sym} 1640 -560 0 0 {name=l17 lab=REL}
+C {lab_pin.sym} 1640 -540 0 0 {name=l18 lab=SOFF}
+C {lab_pin.sym} 1880 -620 0 1 {name=l19 lab=GL}
+C {lab_pin.sym} 1880 -600 0 1 {name=l20 lab=GM}
+C {fr_ldo_settle.sym} 2240 -380 0 0 {name=xsettle}
+C {lab_pin.sym} 2140 -410 0 0 {name=l21 lab=VCORE}
+C {lab_pin.sym} 2140 -390 0 0 {name=l22 lab=VRAMP}
+C {lab_pin.sym} 2140 -370 0 0 {name=l23 lab=NB}
+C {lab_pin.sym} 2140 -350 0 0 {name=l24 lab=EN}
+C {sky130_fd_pr/nfet_01v8.sym} 480 -260 0 0 {name=XPD
 L=0.15
 W=23
 nf=4
@@ -54,195 +116,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=""
 }
-C {lab_pin.sym} 1340 -830 0 1 {name=l19 lab=PD_D}
-C {lab_pin.sym} 1300 -800 0 0 {name=l20 lab=EN}
-C {lab_pin.sym} 1340 -770 0 1 {name=l21 lab=VSSB}
-C {lab_pin.sym} 1340 -800 0 1 {name=l22 lab=VSS}
-T {stand-in for fr_ldo_preset (VDDC VSS VCORE VL VM VH GM GH YP IBN EN DH SM PSET): YP from replicas of D and its gate buffer} 500 -470 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -350 0 0 {name=XREPM
-L=0.15
-W=40
-nf=8
-mult=1
-model=pfet_01v8
-spiceprefix=""
-}
-C {lab_pin.sym} 620 -320 0 1 {name=l23 lab=YP_G}
-C {lab_pin.sym} 580 -350 0 0 {name=l24 lab=YP_G}
-C {lab_pin.sym} 620 -380 0 1 {name=l25 lab=VM}
-C {lab_pin.sym} 620 -350 0 1 {name=l26 lab=VH}
-C {sky130_fd_pr/nfet_01v8.sym} 820 -350 0 0 {name=XREPMSINK
-L=1
-W=4
-nf=2
-mult=6
-model=nfet_01v8
-spiceprefix=""
-}
-C {lab_pin.sym} 840 -380 0 1 {name=l27 lab=YP_G}
-C {lab_pin.sym} 800 -350 0 0 {name=l28 lab=NB}
-C {lab_pin.sym} 840 -320 0 1 {name=l29 lab=VSS}
-C {lab_pin.sym} 840 -350 0 1 {name=l30 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 -350 0 0 {name=XREPFSRC
-L=0.5
-W=4
-nf=2
-mult=6
-model=pfet_01v8_lvt
-spiceprefix=""
-}
-C {lab_pin.sym} 1060 -320 0 1 {name=l31 lab=YP_F}
-C {lab_pin.sym} 1020 -350 0 0 {name=l32 lab=PB}
-C {lab_pin.sym} 1060 -380 0 1 {name=l33 lab=VDDC}
-C {lab_pin.sym} 1060 -350 0 1 {name=l34 lab=VDDC}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 -350 0 0 {name=XREPF
-L=0.15
-W=2.65
-nf=1
-mult=1
-model=nfet_01v8_lvt
-spiceprefix=""
-}
-C {lab_pin.sym} 1280 -380 0 1 {name=l35 lab=YP_F}
-C {lab_pin.sym} 1240 -350 0 0 {name=l36 lab=YP_F}
-C {lab_pin.sym} 1280 -320 0 1 {name=l37 lab=YP_G}
-C {lab_pin.sym} 1280 -350 0 1 {name=l38 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1480 -350 0 0 {name=XREPS
-L=0.35
-W=2.5
-nf=1
-mult=1
-model=pfet_01v8_lvt
-spiceprefix=""
-}
-C {lab_pin.sym} 1500 -320 0 1 {name=l39 lab=YP_M}
-C {lab_pin.sym} 1460 -350 0 0 {name=l40 lab=YP_M}
-C {lab_pin.sym} 1500 -380 0 1 {name=l41 lab=YP_F}
-C {lab_pin.sym} 1500 -350 0 1 {name=l42 lab=YP_F}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 -350 0 0 {name=XREPSSINK
-L=1
-W=4
-nf=2
-mult=1
-model=nfet_01v8
-spiceprefix=""
-}
-C {lab_pin.sym} 1720 -380 0 1 {name=l43 lab=YP_M}
-C {lab_pin.sym} 1680 -350 0 0 {name=l44 lab=NB}
-C {lab_pin.sym} 1720 -320 0 1 {name=l45 lab=VSS}
-C {lab_pin.sym} 1720 -350 0 1 {name=l46 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1920 -350 0 0 {name=XREPH
-L=0.15
-W=5
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=""
-}
-C {lab_pin.sym} 1940 -320 0 1 {name=l47 lab=YP_H}
-C {lab_pin.sym} 1900 -350 0 0 {name=l48 lab=YP_H}
-C {lab_pin.sym} 1940 -380 0 1 {name=l49 lab=VH}
-C {lab_pin.sym} 1940 -350 0 1 {name=l50 lab=VH}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -170 0 0 {name=XREPHSINK
-L=1
-W=4
-nf=2
-mult=2
-model=nfet_01v8
-spiceprefix=""
-}
-C {lab_pin.sym} 620 -200 0 1 {name=l51 lab=YP_H}
-C {lab_pin.sym} 580 -170 0 0 {name=l52 lab=NB}
-C {lab_pin.sym} 620 -140 0 1 {name=l53 lab=VSS}
-C {lab_pin.sym} 620 -170 0 1 {name=l54 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 820 -170 0 0 {name=XSELP
-L=0.15
-W=1
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=""
-}
-C {lab_pin.sym} 840 -140 0 1 {name=l55 lab=YP_DHB}
-C {lab_pin.sym} 800 -170 0 0 {name=l56 lab=DH}
-C {lab_pin.sym} 840 -200 0 1 {name=l57 lab=VDDC}
-C {lab_pin.sym} 840 -170 0 1 {name=l58 lab=VDDC}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 -170 0 0 {name=XSELN
-L=0.15
-W=0.5
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=""
-}
-C {lab_pin.sym} 1060 -200 0 1 {name=l59 lab=YP_DHB}
-C {lab_pin.sym} 1020 -170 0 0 {name=l60 lab=DH}
-C {lab_pin.sym} 1060 -140 0 1 {name=l61 lab=VSS}
-C {lab_pin.sym} 1060 -170 0 1 {name=l62 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 -170 0 0 {name=XYPMN
-L=0.15
-W=1
-nf=1
-mult=1
-model=nfet_01v8_lvt
-spiceprefix=""
-}
-C {lab_pin.sym} 1280 -200 0 1 {name=l63 lab=YP_M}
-C {lab_pin.sym} 1240 -170 0 0 {name=l64 lab=YP_DHB}
-C {lab_pin.sym} 1280 -140 0 1 {name=l65 lab=YP}
-C {lab_pin.sym} 1280 -170 0 1 {name=l66 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1480 -170 0 0 {name=XYPMP
-L=0.35
-W=1
-nf=1
-mult=1
-model=pfet_01v8_lvt
-spiceprefix=""
-}
-C {lab_pin.sym} 1500 -140 0 1 {name=l67 lab=YP_M}
-C {lab_pin.sym} 1460 -170 0 0 {name=l68 lab=DH}
-C {lab_pin.sym} 1500 -200 0 1 {name=l69 lab=YP}
-C {lab_pin.sym} 1500 -170 0 1 {name=l70 lab=VDDC}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 -170 0 0 {name=XYPHN
-L=0.15
-W=1
-nf=1
-mult=1
-model=nfet_01v8_lvt
-spiceprefix=""
-}
-C {lab_pin.sym} 1720 -200 0 1 {name=l71 lab=YP_H}
-C {lab_pin.sym} 1680 -170 0 0 {name=l72 lab=DH}
-C {lab_pin.sym} 1720 -140 0 1 {name=l73 lab=YP}
-C {lab_pin.sym} 1720 -170 0 1 {name=l74 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1920 -170 0 0 {name=XYPHP
-L=0.35
-W=1
-nf=1
-mult=1
-model=pfet_01v8_lvt
-spiceprefix=""
-}
-C {lab_pin.sym} 1940 -140 0 1 {name=l75 lab=YP_H}
-C {lab_pin.sym} 1900 -170 0 0 {name=l76 lab=YP_DHB}
-C {lab_pin.sym} 1940 -200 0 1 {name=l77 lab=YP}
-C {lab_pin.sym} 1940 -170 0 1 {name=l78 lab=VDDC}
-T {release of S's gate} 1600 -960 0 0 0.4 0.4 {}
-C {fr_ldo_release.sym} 1900 -800 0 0 {name=xrelease}
-C {lab_pin.sym} 1800 -900 0 0 {name=l79 lab=VDDC}
-C {lab_pin.sym} 1800 -880 0 0 {name=l80 lab=VSS}
-C {lab_pin.sym} 1800 -860 0 0 {name=l81 lab=VL}
-C {lab_pin.sym} 1800 -840 0 0 {name=l82 lab=VM}
-C {lab_pin.sym} 1800 -820 0 0 {name=l83 lab=VH}
-C {lab_pin.sym} 1800 -800 0 0 {name=l84 lab=REL_BIAS}
-C {lab_pin.sym} 1800 -780 0 0 {name=l85 lab=EN}
-C {lab_pin.sym} 1800 -760 0 0 {name=l86 lab=SM}
-C {lab_pin.sym} 1800 -740 0 0 {name=l87 lab=REL}
-C {lab_pin.sym} 1800 -720 0 0 {name=l88 lab=SOFF}
-C {lab_pin.sym} 2000 -820 0 1 {name=l89 lab=GL}
-C {lab_pin.sym} 2000 -780 0 1 {name=l90 lab=GM}
-T {about 20 uA into the diode of the release: PB carries 21 uA at tt, and this output sits at a higher drain voltage, so three quarters of its size} 1600 -640 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -560 0 0 {name=XRELBIAS
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 -710 0 0 {name=XRELBIAS
 L=0.5
 W=4
 nf=2
@@ -250,19 +124,3 @@ mult=3
 model=pfet_01v8_lvt
 spiceprefix=""
 }
-C {lab_pin.sym} 1720 -590 0 1 {name=l91 lab=VDDC}
-C {lab_pin.sym} 1680 -560 0 0 {name=l92 lab=PB}
-C {lab_pin.sym} 1720 -530 0 1 {name=l93 lab=REL_BIAS}
-C {lab_pin.sym} 1720 -560 0 1 {name=l94 lab=VDDC}
-T {settling of the loop's error} 2300 -960 0 0 0.4 0.4 {}
-C {fr_ldo_settle.sym} 2500 -800 0 0 {name=xsettle}
-C {lab_pin.sym} 2400 -870 0 0 {name=l96 lab=VDDC}
-C {lab_pin.sym} 2400 -850 0 0 {name=l97 lab=VSS}
-C {lab_pin.sym} 2400 -830 0 0 {name=l98 lab=VCORE}
-C {lab_pin.sym} 2400 -810 0 0 {name=l99 lab=VRAMP}
-C {lab_pin.sym} 2400 -790 0 0 {name=l100 lab=NB}
-C {lab_pin.sym} 2400 -770 0 0 {name=l101 lab=EN}
-C {lab_pin.sym} 2600 -870 0 1 {name=l102 lab=RDY}
-C {lab_pin.sym} 2380 -800 0 0 {name=l96 lab=VDDC}
-C {lab_pin.sym} 2420 -770 0 1 {name=l97 lab=VSS}
-C {lab_pin.sym} 2420 -800 0 1 {name=l98 lab=VSS}
