@@ -51,7 +51,7 @@ analysis: analysis/switch.txt doc/analysis.md
 analysis/switch.txt: analysis/switch.tcl analysis/limits.tcl signoff/primitives.limits.toml layout/instances.tcl
 	tclsh analysis/switch.tcl
 
-doc/analysis.md: analysis/lavs.tcl analysis/limits.tcl analysis/switch.tcl $(wildcard analysis/lavs/*.sp) \
+doc/analysis.md: $(wildcard analysis/*.tcl) $(wildcard analysis/lavs/*.sp) \
 		signoff/selector.limits.toml signoff/primitives.limits.toml layout/instances.tcl layout/pswitch.tcl
 	@mkdir -p build/analysis
 	tclsh analysis/lavs.tcl > build/analysis/lavs.log
