@@ -130,7 +130,8 @@ proc lavs::comparator_results {corners devices products widths contact ramp rows
     set weak [expr {log(4.0 / 3) / $efficiency}]
     set simulated [expr {[dict get $tt v_pair] - [dict get $tt v_pair_wide]}]
 
-    set bounds [dict create name bounds min [expr {min($square, $weak) * 0.9e3}] max [expr {max($square, $weak) * 1.1e3}]]
+    set bounds [dict create name bounds \
+        min [expr {min($square, $weak) * 0.9e3}] max [expr {max($square, $weak) * 1.1e3}]]
 
     return [dict create current_a [comparator_current] delay $delay beta $beta thresholds $thresholds \
         coefficient $coefficient limit $limit allowed [expr {$pair_mismatch_share * $limit}] area $area needed $needed \

@@ -120,7 +120,8 @@ proc lavs::main {arguments} {
     set folder [file join $root build analysis lavs]
     set table [file join $root layout instances.tcl]
     variable pair [read_pair $table]
-    set mirror [pswitch::read_instance $table fr_mirror {type ratio finger_um length_um cascode_finger_um cascode_length_um}]
+    set mirror [pswitch::read_instance $table fr_mirror \
+        {type ratio finger_um length_um cascode_finger_um cascode_length_um}]
 
     # device data and switch products
     set devices [simulate $folder [device_runs $corners] [device_names] $jobs]

@@ -148,7 +148,8 @@ proc lavs::ramp_transients {ramp simulated} {
         set sim [dict get $simulated ramp_$name]
         set slope [expr {[dict get $sim ramp_s] / $span * 1e9}]
         set half [expr {[dict get $sim half_s] / $span * 1e9}]
-        set worst [expr {max($worst, abs($slope / [dict get $record slope] - 1), abs($half / [dict get $record half] - 1))}]
+        set worst [expr {max($worst, abs($slope / [dict get $record slope] - 1),
+            abs($half / [dict get $record half] - 1))}]
         lappend records [dict create corner $name slope $slope half $half]
     }
     set hand [expr {2e-15 * $mim_side_um * $mim_side_um * $cramp_units}]
