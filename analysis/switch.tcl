@@ -543,11 +543,15 @@ proc pswitch::report {corners products summary limits instances tech licon_ohm} 
     foreach rail [dict keys $rails] {
         lappend drops "[dict get $rails $rail label] [expr {round([drop $rail] * 1000)}] mV"
     }
-    lappend lines "On-resistance times width of one sky130_fd_pr__pfet_01v8 (W $width_um um, L $length_um um, gate at 0 V), in kohm um."
-    lappend lines "The drain sits below the source by [expr {round($current * 1000)}] mA times the rail's pin budget less $strap_ohm ohm: [join $drops {, }]."
-    lappend lines "That drop is an upper bound on the channel's own, because the contacts take part of the budget, so the products are slightly pessimistic."
+    lappend lines [join [list "On-resistance times width of one sky130_fd_pr__pfet_01v8" \
+        "(W $width_um um, L $length_um um, gate at 0 V), in kohm um."]]
+    lappend lines [join [list "The drain sits below the source by [expr {round($current * 1000)}] mA" \
+        "times the rail's pin budget less $strap_ohm ohm: [join $drops {, }]."]]
+    lappend lines [join [list "That drop is an upper bound on the channel's own, because the contacts take part" \
+        "of the budget, so the products are slightly pessimistic."]]
     lappend lines "Nominal state: rails at the corner's own values, n-well at VH."
-    lappend lines "Split state: VL 1.14, VM 1.425 and VH 1.71 V, n-well at 1.89 V (the VH device has its well at its own source)."
+    lappend lines [join [list "Split state: VL 1.14, VM 1.425 and VH 1.71 V, n-well at 1.89 V" \
+        "(the VH device has its well at its own source)."]]
     lappend lines "Corners from [relative $limits]."
     lappend lines ""
 
@@ -572,16 +576,22 @@ proc pswitch::report {corners products summary limits instances tech licon_ohm} 
 
     set contact [dict get [lindex $summary 0] contact]
     lappend lines ""
-    lappend lines "Each licon on p+ diffusion extracts to [format %g $licon_ohm] ohm ([kit_path $tech], extract section)."
-    lappend lines "Source and drain each hold one licon per [format %g [expr {2 * $licon_pitch_um}]] um of total width, so the contacts add [significant $contact] kohm um."
-    lappend lines "Each array is sized at its worst corner and state, with $strap_ohm ohm of its pin budget left for its own straps."
-    lappend lines "Drawn widths are from [relative $instances], and the drawn ohm column gives the predicted pin-to-pin resistance at that width."
+    lappend lines [join [list "Each licon on p+ diffusion extracts to [format %g $licon_ohm] ohm" \
+        "([kit_path $tech], extract section)."]]
+    lappend lines [join [list "Source and drain each hold one licon per [format %g [expr {2 * $licon_pitch_um}]] um" \
+        "of total width, so the contacts add [significant $contact] kohm um."]]
+    lappend lines [join [list "Each array is sized at its worst corner and state," \
+        "with $strap_ohm ohm of its pin budget left for its own straps."]]
+    lappend lines [join [list "Drawn widths are from [relative $instances]," \
+        "and the drawn ohm column gives the predicted pin-to-pin resistance at that width."]]
     lappend lines ""
     lappend lines [format "%-4s  %7s  %7s  %-12s  %-7s  %7s  %15s  %11s  %8s  %9s  %8s  %s" \
-        rail "pin ohm" "drop mV" "worst corner" state "kohm um" "contact kohm um" "required mm" "drawn mm" "drawn ohm" "margin %" result]
+        rail "pin ohm" "drop mV" "worst corner" state "kohm um" "contact kohm um" "required mm" "drawn mm" \
+        "drawn ohm" "margin %" result]
     foreach row $summary {
         lappend lines [format "%-4s  %7s  %7.0f  %-12s  %-7s  %7.2f  %15s  %11s  %8s  %9.2f  %+8.1f  %s" \
-            [dict get $rails [dict get $row rail] label] [dict get $row budget] [expr {[dict get $row drop] * 1000}] \
+            [dict get $rails [dict get $row rail] label] [dict get $row budget] \
+            [expr {[dict get $row drop] * 1000}] \
             [dict get $row corner] [dict get $row state] [dict get $row product] [significant [dict get $row contact]] \
             [significant [dict get $row required]] [significant [dict get $row drawn]] [dict get $row ohm] \
             [dict get $row margin] [expr {[dict get $row pass] ? "pass" : "fail"}]]
@@ -638,7 +648,9 @@ proc pswitch::main {arguments} {
     set misses {}
     foreach row $summary {
         if {![dict get $row pass]} {
-            lappend misses "[dict get $rails [dict get $row rail] label] array is drawn [significant [dict get $row drawn]] mm, below the required [significant [dict get $row required]] mm"
+            lappend misses [join [list \
+                "[dict get $rails [dict get $row rail] label] array is drawn [significant [dict get $row drawn]] mm," \
+                "below the required [significant [dict get $row required]] mm"]]
         }
     }
     if {[llength $misses]} {
