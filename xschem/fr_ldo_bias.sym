@@ -44,5 +44,5 @@ T {NB} 75 -47.5 0 1 0.2 0.2 {}
 T {PB} 75 -27.5 0 1 0.2 0.2 {}
 T {VCG} 75 -7.5 0 1 0.2 0.2 {}
 T {VCGP} 75 12.5 0 1 0.2 0.2 {}
-T {@symname} 0 105 0 0 0.2 0.2 {hcenter=true}
-T {@name} 0 -125 0 0 0.2 0.2 {hcenter=true}
+T {@symname} 85 85 0 0 0.2 0.2 {}
+T {@name} 85 -105 0 0 0.2 0.2 {}

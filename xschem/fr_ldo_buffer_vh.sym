@@ -32,5 +32,5 @@ T {PB} -75 -17.5 0 0 0.2 0.2 {}
 T {SELH} -75 2.5 0 0 0.2 0.2 {}
 T {SELHB} -75 22.5 0 0 0.2 0.2 {}
 T {GH} 75 -37.5 0 1 0.2 0.2 {}
-T {@symname} 0 95 0 0 0.2 0.2 {hcenter=true}
-T {@name} 0 -115 0 0 0.2 0.2 {hcenter=true}
+T {@symname} 85 75 0 0 0.2 0.2 {}
+T {@name} 85 -95 0 0 0.2 0.2 {}

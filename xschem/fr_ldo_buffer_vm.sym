@@ -35,5 +35,5 @@ T {PB} -75 -7.5 0 0 0.2 0.2 {}
 T {SELM} -75 12.5 0 0 0.2 0.2 {}
 T {SELMB} -75 32.5 0 0 0.2 0.2 {}
 T {GM} 75 -47.5 0 1 0.2 0.2 {}
-T {@symname} 0 105 0 0 0.2 0.2 {hcenter=true}
-T {@name} 0 -125 0 0 0.2 0.2 {hcenter=true}
+T {@symname} 85 85 0 0 0.2 0.2 {}
+T {@name} 85 -105 0 0 0.2 0.2 {}

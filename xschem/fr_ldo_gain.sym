@@ -47,5 +47,5 @@ T {DH} -75 42.5 0 0 0.2 0.2 {}
 T {DHB} -75 62.5 0 0 0.2 0.2 {}
 T {Y} 75 -77.5 0 1 0.2 0.2 {}
 T {X} 75 -57.5 0 1 0.2 0.2 {}
-T {@symname} 0 135 0 0 0.2 0.2 {hcenter=true}
-T {@name} 0 -155 0 0 0.2 0.2 {hcenter=true}
+T {@symname} 85 115 0 0 0.2 0.2 {}
+T {@name} 85 -135 0 0 0.2 0.2 {}

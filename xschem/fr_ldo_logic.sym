@@ -59,5 +59,5 @@ T {SELM} 75 22.5 0 1 0.2 0.2 {}
 T {SELMB} 75 42.5 0 1 0.2 0.2 {}
 T {SELH} 75 62.5 0 1 0.2 0.2 {}
 T {SELHB} 75 82.5 0 1 0.2 0.2 {}
-T {@symname} 0 155 0 0 0.2 0.2 {hcenter=true}
-T {@name} 0 -175 0 0 0.2 0.2 {hcenter=true}
+T {@symname} 85 135 0 0 0.2 0.2 {}
+T {@name} 85 -155 0 0 0.2 0.2 {}

@@ -81,14 +81,14 @@ C {fr_ldo_buffer_vh.sym} 1500 300 0 0 {name=XBUFH}
 C {iopin.sym} 0 -200 0 1 {name=p1 lab=VDDC}
 C {iopin.sym} 0 680 0 1 {name=p2 lab=VSS}
 C {ipin.sym} 0 -140 0 0 {name=p3 lab=VCORE}
-C {ipin.sym} 0 -110 0 0 {name=p4 lab=VRAMP}
+C {iopin.sym} 0 -110 0 1 {name=p4 lab=VRAMP}
 C {ipin.sym} 0 -40 0 0 {name=p5 lab=IBN}
 C {ipin.sym} 0 -20 0 0 {name=p6 lab=EN}
 C {ipin.sym} 0 390 0 0 {name=p7 lab=DH}
 C {ipin.sym} 0 410 0 0 {name=p8 lab=PRE}
 C {ipin.sym} 0 430 0 0 {name=p9 lab=PSET}
 C {ipin.sym} 0 470 0 0 {name=p10 lab=YP}
-C {opin.sym} 1800 -80 0 0 {name=p11 lab=GM}
+C {iopin.sym} 1800 -80 0 0 {name=p11 lab=GM}
 C {opin.sym} 1800 270 0 0 {name=p12 lab=GH}
 C {opin.sym} 1800 330 0 0 {name=p13 lab=NB}
 C {opin.sym} 1800 360 0 0 {name=p14 lab=PB}

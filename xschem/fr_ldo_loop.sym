@@ -28,14 +28,14 @@ L 4 80 -10 100 -10 {}
 B 5 -2.5 -132.5 2.5 -127.5 {name=VDDC dir=inout}
 B 5 -2.5 127.5 2.5 132.5 {name=VSS dir=inout}
 B 5 -102.5 -72.5 -97.5 -67.5 {name=VCORE dir=in}
-B 5 -102.5 -52.5 -97.5 -47.5 {name=VRAMP dir=in}
+B 5 -102.5 -52.5 -97.5 -47.5 {name=VRAMP dir=inout}
 B 5 -102.5 -32.5 -97.5 -27.5 {name=IBN dir=in}
 B 5 -102.5 -12.5 -97.5 -7.5 {name=EN dir=in}
 B 5 -102.5 7.5 -97.5 12.5 {name=DH dir=in}
 B 5 -102.5 27.5 -97.5 32.5 {name=PRE dir=in}
 B 5 -102.5 47.5 -97.5 52.5 {name=PSET dir=in}
 B 5 -102.5 67.5 -97.5 72.5 {name=YP dir=in}
-B 5 97.5 -72.5 102.5 -67.5 {name=GM dir=out}
+B 5 97.5 -72.5 102.5 -67.5 {name=GM dir=inout}
 B 5 97.5 -52.5 102.5 -47.5 {name=GH dir=out}
 B 5 97.5 -32.5 102.5 -27.5 {name=NB dir=out}
 B 5 97.5 -12.5 102.5 -7.5 {name=PB dir=out}
@@ -53,5 +53,5 @@ T {GM} 75 -77.5 0 1 0.2 0.2 {}
 T {GH} 75 -57.5 0 1 0.2 0.2 {}
 T {NB} 75 -37.5 0 1 0.2 0.2 {}
 T {PB} 75 -17.5 0 1 0.2 0.2 {}
-T {@symname} 0 135 0 0 0.2 0.2 {hcenter=true}
-T {@name} 0 -155 0 0 0.2 0.2 {hcenter=true}
+T {@symname} 85 115 0 0 0.2 0.2 {}
+T {@name} 85 -135 0 0 0.2 0.2 {}

@@ -169,7 +169,7 @@ C {lab_pin.sym} 1140 960 0 0 {name=l29 lab=REL}
 C {lab_pin.sym} 1140 980 0 0 {name=l30 lab=RELB}
 C {lab_pin.sym} 1140 1000 0 0 {name=l31 lab=SOFF}
 C {lab_pin.sym} 1140 1020 0 0 {name=l32 lab=IBN}
-C {opin.sym} 1880 920 0 0 {name=p12 lab=GM}
+C {iopin.sym} 1880 920 0 0 {name=p12 lab=GM}
 T {bias} 200 140 0 0 0.4 0.4 {}
 T {vl array} 1360 150 0 0 0.4 0.4 {}
 T {vm array} 1360 730 0 0 0.4 0.4 {}

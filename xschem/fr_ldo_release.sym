@@ -34,7 +34,7 @@ B 5 -122.5 -2.5 -117.5 2.5 {name=SM dir=in}
 B 5 -122.5 17.5 -117.5 22.5 {name=REL dir=in}
 B 5 -122.5 37.5 -117.5 42.5 {name=SOFF dir=in}
 B 5 117.5 -42.5 122.5 -37.5 {name=GL dir=out}
-B 5 117.5 -22.5 122.5 -17.5 {name=GM dir=out}
+B 5 117.5 -22.5 122.5 -17.5 {name=GM dir=inout}
 T {VDDC} -60 -75 0 0 0.2 0.2 {hcenter=true}
 T {VL} -20 -75 0 0 0.2 0.2 {hcenter=true}
 T {VM} 20 -75 0 0 0.2 0.2 {hcenter=true}
@@ -47,5 +47,5 @@ T {REL} -95 12.5 0 0 0.2 0.2 {}
 T {SOFF} -95 32.5 0 0 0.2 0.2 {}
 T {GL} 95 -47.5 0 1 0.2 0.2 {}
 T {GM} 95 -27.5 0 1 0.2 0.2 {}
-T {@symname} 0 105 0 0 0.2 0.2 {hcenter=true}
-T {@name} 0 -125 0 0 0.2 0.2 {hcenter=true}
+T {@symname} 105 85 0 0 0.2 0.2 {}
+T {@name} 105 -105 0 0 0.2 0.2 {}

@@ -56,5 +56,5 @@ T {HOLDB} 75 -7.5 0 1 0.2 0.2 {}
 T {ACT} 75 12.5 0 1 0.2 0.2 {}
 T {ACTB} 75 32.5 0 1 0.2 0.2 {}
 T {OFFB} 75 52.5 0 1 0.2 0.2 {}
-T {@symname} 0 125 0 0 0.2 0.2 {hcenter=true}
-T {@name} 0 -145 0 0 0.2 0.2 {hcenter=true}
+T {@symname} 85 105 0 0 0.2 0.2 {}
+T {@name} 85 -125 0 0 0.2 0.2 {}

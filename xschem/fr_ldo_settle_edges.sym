@@ -41,5 +41,5 @@ T {NS} -75 22.5 0 0 0.2 0.2 {}
 T {VCG} -75 42.5 0 0 0.2 0.2 {}
 T {OLO} 75 -57.5 0 1 0.2 0.2 {}
 T {OHI} 75 -37.5 0 1 0.2 0.2 {}
-T {@symname} 0 115 0 0 0.2 0.2 {hcenter=true}
-T {@name} 0 -135 0 0 0.2 0.2 {hcenter=true}
+T {@symname} 85 95 0 0 0.2 0.2 {}
+T {@name} 85 -115 0 0 0.2 0.2 {}

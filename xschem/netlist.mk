@@ -4,7 +4,10 @@ XSCHEM_BUILD := build/xschem
 
 XSCHEM_CELLS := fr_pswitch_vl fr_pswitch_vm fr_pswitch_vh fr_diffpair fr_mirror \
 	fr_mimarray fr_rladder fr_rladder_pd fr_pnp fr_ring_ptap fr_ring_nwell \
-	fr_ldo fr_ldo_loop fr_ldo_release fr_ldo_settle
+	fr_ldo fr_ldo_loop fr_ldo_logic fr_ldo_bias fr_ldo_gain fr_ldo_clamp \
+	fr_ldo_buffer_vm fr_ldo_buffer_vh fr_ldo_preset fr_ldo_release \
+	fr_ldo_release_logic fr_ldo_release_vl fr_ldo_release_vm fr_ldo_settle \
+	fr_ldo_settle_bias fr_ldo_settle_edges fr_ldo_settle_window
 XSCHEM_BENCHES := tb_pswitch tb_pswitch_vm tb_pswitch_vh tb_diffpair tb_mirror \
 	tb_mimarray tb_rladder tb_pnp tb_loop tb_handover
 
