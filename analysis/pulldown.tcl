@@ -4,7 +4,7 @@ proc lavs::pulldown_total {vcore_v bleed_a margin} {
     return [expr {$vcore_v / ($bleed_a * (1 + $margin))}]
 }
 
-# resistance of one 2.85 um section of the given length, from the two lengths simulated
+# resistance of one 5.73 um section of the given length, from the two lengths simulated
 proc lavs::section_ohm {device length_um} {
     variable resistor_length_um
     set long [expr {1.0 / [dict get $device i_res]}]

@@ -121,7 +121,11 @@ device moved by one pitch (doc/centroid.md).
 analysis/lavs.tcl sizes the selector's blocks from the locked limits and its
 own ngspice runs of kit devices (analysis/lavs/*.sp), and writes
 doc/analysis.md, which `make` regenerates and `make test` compares with the
-committed copy. It recomputes the reference design's transition energy and
+committed copy. Each block is a file of procedures that return its figures
+(paper.tcl, switches.tcl, ramp.tcl, pulldown.tcl, loop.tcl, comparator.tcl,
+mirror.tcl, hold.tcl, energy.tcl and area.tcl, with spice.tcl as the ngspice
+runner and common.tcl for the verdicts), and analysis/report.tcl alone writes
+the report from them. It recomputes the reference design's transition energy and
 pull-down resistor, chooses the VL switch option, and sizes the ramp and its
 trim, the pull-down path, the LDO loop, the comparator's input pair and
 thresholds, the bias mirror, the hold current, the energy per move and the

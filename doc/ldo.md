@@ -9,12 +9,26 @@ merged).
 
 ## Blocks
 
-| Cell | Function |
-| --- | --- |
-| fr_ldo_loop | M_SSF (pfet_01v8_lvt, its well at its source) with a source resistor and bypass capacitor, the folded-cascode gain stage into node Y, an integrating RC path for each array (switched by DH), the clamp that keeps Y on its preset side, the precharge of VRAMP through M_SSF as a diode (PRE), the preset switch between Y and YP (PSET), the VM gate buffer (level shift and nfet follower) and the VH gate buffer (unity-gain OTA) |
-| fr_ldo_release | for the array of S (SM selects VM, otherwise VL): holds the gate at VSS, raises it over about 400 ns to an end level taken from a replica of S once REL rises, and pulls it to VDDC once SOFF rises |
-| fr_ldo_settle | a window on VCORE against VRAMP through two replicas of M_SSF with resistor offsets, and a delay, which raise RDY once the loop's error has settled |
-| fr_rladder_pd with an nfet_01v8 switch | the pull-down path R_PD from VCORE to VSSB, on while EN is high |
+The schematic is drawn in subcells of at most 40 devices, each one function.
+
+| Cell | Devices | Function |
+| --- | --- | --- |
+| fr_ldo | 2, and 5 cells | the pull-down path (fr_rladder_pd with the nfet_01v8 switch XPD, on while EN is high, from VCORE to VSSB) and the release's bias XRELBIAS |
+| fr_ldo_loop | 6 cells | the loop, from the six cells below |
+| fr_ldo_logic | 40 | ENB, DHB and the enables of each phase from EN, DH, PRE and PSET (precharge, preset, hold, run, and the VM or VH buffer) |
+| fr_ldo_bias | 16 | NB and PB from IBN, and the cascode gate levels VCG (run) and VCGP (precharge) |
+| fr_ldo_gain | 13 | M_SSF (pfet_01v8_lvt, its well at its source) with a source resistor and bypass capacitor, the folded-cascode gain stage into node Y, and an integrating RC path for each array, switched by DH |
+| fr_ldo_clamp | 15 | the precharge of VRAMP through M_SSF as a diode (PRE), the preset switch between Y and YP (PSET), and the clamp that keeps Y on its preset side |
+| fr_ldo_buffer_vm | 7 | the VM gate buffer, a level shift and an nfet follower |
+| fr_ldo_buffer_vh | 13 | the VH gate buffer, a unity-gain OTA |
+| fr_ldo_preset | 14 | the preset level YP from fixed replicas of the VM and VH arrays, chosen by DH |
+| fr_ldo_release | 5, and 4 cells | for the array of S (SM selects VM, otherwise VL): holds the gate at VSS, raises it over about 400 ns to an end level taken from a replica of S once REL rises, and pulls it to VDDC once SOFF rises |
+| fr_ldo_release_logic | 28 | the select, hold, active and off gates of one array, and its bias switch |
+| fr_ldo_release_vl, fr_ldo_release_vm | 32 each | the replica bridge, the servo amplifier that sets the end level, and the ramp amplifier with the hold and off devices on GL or GM |
+| fr_ldo_settle | 3 cells | from the three cells below, raises RDY once the loop's error has settled |
+| fr_ldo_settle_bias | 16 | the enable inverter, PB and NS from NB, and the cascode gate level |
+| fr_ldo_settle_edges | 20 | the window's two edges, each a replica of M_SSF under VRAMP with a resistor offset from VCORE |
+| fr_ldo_settle_window | 20 | the window gate and the delay before RDY |
 
 The preset level YP comes from fixed replicas of the VM and VH arrays. It
 does not yet follow the present current of S. RDY of fr_ldo_settle has not
