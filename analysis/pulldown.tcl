@@ -4,22 +4,24 @@ proc lavs::pulldown_total {vcore_v bleed_a margin} {
     return [expr {$vcore_v / ($bleed_a * (1 + $margin))}]
 }
 
-# resistance of one 5.73 um section of the given length, from the two lengths simulated
-proc lavs::section_ohm {device length_um} {
+# head and per-um body resistance of one 5.73 um wide section, from the two
+# lengths simulated
+proc lavs::section_line {device} {
     variable resistor_length_um
     set long [expr {1.0 / [dict get $device i_res]}]
     set short [expr {1.0 / [dict get $device i_res_short]}]
     set body [expr {($long - $short) / ($resistor_length_um * 0.75)}]
     set head [expr {$long - $body * $resistor_length_um}]
+    return [list $head $body]
+}
+
+proc lavs::section_ohm {device length_um} {
+    lassign [section_line $device] head body
     return [expr {$head + $body * $length_um}]
 }
 
 proc lavs::section_length {device ohm} {
-    variable resistor_length_um
-    set long [expr {1.0 / [dict get $device i_res]}]
-    set short [expr {1.0 / [dict get $device i_res_short]}]
-    set body [expr {($long - $short) / ($resistor_length_um * 0.75)}]
-    set head [expr {$long - $body * $resistor_length_um}]
+    lassign [section_line $device] head body
     if {$ohm <= $head} {
         error "a section of [format %.1f $ohm] ohm is below the resistor's head resistance"
     }
