@@ -125,11 +125,11 @@ committed copy. Each block is a file of procedures that return its figures
 (paper.tcl, switches.tcl, ramp.tcl, pulldown.tcl, loop.tcl, comparator.tcl,
 mirror.tcl, hold.tcl, energy.tcl and area.tcl, with spice.tcl as the ngspice
 runner and common.tcl for the verdicts), and analysis/report.tcl alone writes
-the report from them. It recomputes the reference design's transition energy and
-pull-down resistor, chooses the VL switch option, and sizes the ramp and its
-trim, the pull-down path, the LDO loop, the comparator's input pair and
+the report from them. It recomputes the reference design's transition energy
+and pull-down resistor, chooses the VL switch option, and sizes the ramp and
+its trim, the pull-down path, the LDO loop, the comparator's input pair and
 thresholds, the bias mirror, the hold current, the energy per move and the
-area. It reads the pair's and the mirror's sizes from layout/instances.tcl,
-so the drawn instance is the one analysed. doc/design_review.rst records each
+area. It reads the pair's and the mirror's sizes from layout/instances.tcl, so
+the drawn instance is the one analysed. doc/design_review.rst records each
 finding of the plan's design reviews with its fix and the check that covers
 it.
