@@ -39,7 +39,7 @@ namespace eval lavs {
     variable trim_bits 4
     variable trim_margin 0.02
     variable ramp_window_v {0.4 1.0}
-    variable slope_allowances {rails 0.01 tracking 0.02}
+    variable slope_allowances {rails 0.01}
 
     # pull-down path
     variable bleed_min_a 2e-3

@@ -92,10 +92,11 @@ proc lavs::ramp_results {corners devices rows} {
     }
     set window [expr {min([dict get $rows slope max] / ($slope_s_per_v * 1e9) - 1,
         1 - [dict get $rows slope min] / ($slope_s_per_v * 1e9)) * 100}]
+    # the ramp's own shares; the LDO's tracking is not one of them, since
+    # the drawn fr_ldo follows VRAMP with a gain below one (write_ramp)
     set budget [dict create step $step_error temperature $residue \
         mirror [dict get $rows mirror_ratio max] mismatch [dict get $rows mirror_mismatch max] \
-        rails [expr {[dict get $slope_allowances rails] * 100}] \
-        tracking [expr {[dict get $slope_allowances tracking] * 100}]]
+        rails [expr {[dict get $slope_allowances rails] * 100}]]
     set sum 0
     foreach share [dict values $budget] {
         set sum [expr {$sum + $share}]

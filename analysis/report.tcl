@@ -31,6 +31,19 @@ proc lavs::verdict {name value row {binding 1}} {
     return $result
 }
 
+# a binding row that a drawn part misses in a way this analysis does not
+# size: the value is the analysis's own figure without that part, and the
+# section says in words how the part misses. The row reads miss and stays
+# open in signoff/pending; if the analysis's own figure misses too, it is
+# an ordinary binding miss, which fails the script.
+proc lavs::open_verdict {name value row} {
+    variable checks
+    lassign [judge $value $row] result margin
+    set kind [expr {$result eq "pass" ? "open" : 1}]
+    lappend checks [list $name $value $row miss $margin $kind]
+    return miss
+}
+
 proc lavs::mv {volts} {
     return [significant [expr {$volts * 1000}]]
 }
@@ -221,14 +234,14 @@ proc lavs::write_ramp {corners ramp rows} {
         mirror {"mirror, systematic" "mirror_ratio row"}
         mismatch {"mirror, mismatch at three sigma" "mirror_mismatch row"}
         rails {"VDDC through the mirrors' output resistance" "allowance"}
-        tracking {"LDO tracking of VRAMP" "allowance"}
     }
     set table {}
     dict for {key share} $budget {
         lassign [dict get $labels $key] label source
         lappend table [list $label [format %.1f $share] $source]
     }
-    lappend table [list "sum" [format %.1f $sum] ""]
+    lappend table [list "LDO tracking of VRAMP" "no share; with an exact ramp it misses the slope row" "fr_ldo, below"]
+    lappend table [list "sum, without the LDO's tracking" [format %.1f $sum] ""]
     lappend table [list "the slope row's window about [significant [expr {$slope_s_per_v * 1e9}]] ns/V" \
         [format %.1f $window] "slope row"]
     say [paragraph \
@@ -236,11 +249,21 @@ proc lavs::write_ramp {corners ramp rows} {
         "[significant [expr {$slope_s_per_v * 1e9}]] ns/V. A part can sit anywhere between two codes, so the trim" \
         "step counts in full, and the temperature line is the change of each corner's slope from 27 C with its" \
         "code held. The trimmed column above spreads by [format %.1f $spread] % over the seven corners. The" \
-        "mirror, rail and tracking lines are not simulated here."]
+        "mirror and rail lines are not simulated here."]
     say ""
     say [table {Contribution "Share %" Source} $table]
     say ""
-    verdict "slope error budget after the trim (hand, %)" $sum [dict create name budget max $window]
+    say [paragraph \
+        "The LDO's tracking of VRAMP is not a share of this budget, and the budget does not close. In run mode" \
+        "the drawn fr_ldo makes VCORE follow VRAMP with a DC gain below one at every corner and load. Near the" \
+        "top of a move D's gate nears the end of its range, VCORE lags VRAMP further, and the last part of the" \
+        "way waits for the end of the tail. With the built LDO and switch arrays, and an ideal current into the" \
+        "extracted ramp capacitor in place of the ramp generator, the slope row is missed on the moves from VL" \
+        "to VM and from VM to VH at 10 mA at tt. Those runs were made outside the project's benches; no bench of" \
+        "the project measures the slope yet, and the row stays open in signoff/pending."]
+    say ""
+    open_verdict "slope error budget after the trim, without the LDO's tracking (hand, %)" $sum \
+        [dict create name budget max $window]
     foreach record $records {
         set corner [dict get $record corner]
         if {[is_main $corner]} {
@@ -269,7 +292,7 @@ proc lavs::write_ramp {corners ramp rows} {
         [paragraph "[significant [expr {$nominal_a * 1e6}]] uA nominal," \
             "[format %.3f [dict get $range low]] to [format %.3f [dict get $range high]] of it" \
             "in steps of [format %.4f [dict get $range step]]"] \
-        [paragraph "[format %.0f $least] to [format %.0f $greatest] ns/V after the trim against" \
+        [paragraph "[format %.0f $least] to [format %.0f $greatest] ns/V for the ramp alone after the trim against" \
             "[significant [dict get $rows slope min]] to [significant [dict get $rows slope max]] ns/V"]
     write_ramp_transient $ramp
 }
@@ -695,7 +718,7 @@ proc lavs::write_hold {hold rows} {
         drivers [list "gate drivers, nfet L 0.15 um and pfet L 0.5 um off" $off] \
         sequencer [list "sequencer, $logic_gates gates, pfet L 0.25 um" $off] \
         switch [list "M_PD off, [format %.0f $switch_um] um" $off] \
-        off {"LDO and comparator, switched off" allowance}]
+        off {"LDO and comparator, switched off (the drawn fr_ldo exceeds it, below)" allowance}]
     set table {}
     dict for {item current} $items {
         lassign [dict get $labels $item] label source
@@ -719,19 +742,34 @@ proc lavs::write_hold {hold rows} {
         "[format %.0f $pfet_counted] um of pfet are counted as off."]
     say ""
     say [paragraph \
-        "The total is [format %.2f [expr {$total * 1e6}]] uA against the iq row's" \
+        "With these allowances the total is [format %.2f [expr {$total * 1e6}]] uA against the iq row's" \
         "[significant [dict get $rows iq max]] uA, and the bias's share is [format %.2f [expr {$bias * 1e6}]] uA." \
         "A pfet_01v8 of L 0.15 um passes [significant [expr {$p15 * 1e9}]] nA per um at ff_hot with VDDC across" \
         "it, so the sequencer's [expr {$logic_gates}] gates alone would take" \
         "[format %.1f [expr {$sequencer_short * 1e6}]] uA with such pfets, and a driver pfet of 100 um would take" \
-        "[format %.1f [expr {$driver_short * 1e6}]] uA. Every pfet that is off in hold is therefore drawn at L" \
-        "0.25 um or longer ([significant [expr {$p25 * 1e12}]] pA per um at L 0.25 um," \
+        "[format %.1f [expr {$driver_short * 1e6}]] uA. The sequencer and the gate drivers, which are not drawn" \
+        "yet, are therefore counted with every pfet that is off in hold at L 0.25 um or longer" \
+        "([significant [expr {$p25 * 1e12}]] pA per um at L 0.25 um," \
         "[significant [expr {$p50 * 1e12}]] pA per um at L 0.5 um)."]
     say ""
-    verdict "iq at ff_hot (hand, uA)" [expr {$total * 1e6}] [dict get $rows iq]
+    say [paragraph \
+        "The drawn fr_ldo does not meet its allowance, and the iq row is missed. The pull-up XUP of its VH gate" \
+        "buffer (xschem/fr_ldo_buffer_vh.sch) is a pfet_01v8_lvt, a low-threshold device, of 40 um at L 0.35" \
+        "um. In hold with VH held, GH sits at VSS through the driver that holds the VH array on, and XUP, though" \
+        "off, leaks from VDDC into GH and on through that driver to VSS. At ff_hot with VH held and no load," \
+        "fr_ldo alone draws more than the iq row's [significant [dict get $rows iq max]] uA from the rails," \
+        "before the bias block is counted. That run of fr_ldo's schematic was made outside the project's" \
+        "benches; no bench of the project measures the hold current yet, and the row stays open in" \
+        "signoff/pending."]
+    say ""
+    open_verdict "iq at ff_hot, with the allowance for the LDO and the comparator (hand, uA)" \
+        [expr {$total * 1e6}] [dict get $rows iq]
     choose "hold current" \
-        "bias [format %.2f [expr {$bias * 1e6}]] uA, [format %.2f [expr {$total * 1e6}]] uA in all at ff_hot" \
-        "against [significant [dict get $rows iq max]] uA"
+        [paragraph "bias [format %.2f [expr {$bias * 1e6}]] uA, [format %.2f [expr {$total * 1e6}]] uA in all at" \
+            "ff_hot with [format %.1f [expr {[dict get $items off] * 1e6}]] uA allowed for the LDO and the" \
+            "comparator"] \
+        [paragraph "missed: the drawn fr_ldo alone lies above the iq row's" \
+            "[significant [dict get $rows iq max]] uA at ff_hot with VH held"]
 }
 
 # energy per move
@@ -834,16 +872,19 @@ proc lavs::write_checks {} {
         if {[dict exists $row max]} {
             lappend limit "at most [significant [dict get $row max]]"
         }
-        set kind [expr {$binding ? "binding" : "stretch"}]
+        set kind [dict get {1 binding 0 stretch open "binding, open"} $binding]
         lappend table [list $name [significant $value] [join $limit {, }] $kind $result]
-        if {$result ne "pass" && $binding} {
+        if {$result ne "pass" && $binding eq "1"} {
             lappend misses "$name: [significant $value] against [join $limit {, }]"
         }
     }
     say "## Checks" ""
     say [paragraph \
         "Each figure of this analysis that a row of the specification or the plan bounds, with its verdict. A" \
-        "stretch row's miss is listed and does not fail the script."]
+        "stretch row's miss is listed and does not fail the script. A binding row marked open is missed by a" \
+        "drawn part that this analysis does not size: its value leaves that part out and meets the limit, and" \
+        "the section gives the miss in words. It reads miss, does not fail the script, and stays open in" \
+        "signoff/pending."]
     say ""
     say [table {Figure Value Limit Row Verdict} $table]
     say ""

@@ -244,6 +244,56 @@ test lavs-area-2 {49 units take 81 sites} -body {
     lavs::mim_sites 49
 } -result 81
 
+# verdicts and the checks table
+
+proc checks_setup {} {
+    set lavs::checks {}
+    set lavs::text {}
+}
+
+test lavs-checks-1 {a binding value just past its maximum fails the script} -setup checks_setup -body {
+    lavs::verdict "dip" 30.01 {name dip max 30}
+    lavs::write_checks
+} -result {{dip: 30.0 against at most 30.0}}
+
+test lavs-checks-2 {a stretch value just past its maximum is listed and does not fail the script} \
+        -setup checks_setup -body {
+    lavs::verdict "energy" 100.1 {name energy max 100} 0
+    list [lavs::write_checks] [regexp -line -inline {^\| energy \|.*$} [join $lavs::text \n]]
+} -result {{} {{| energy | 100 | at most 100 | stretch | miss |}}}
+
+test lavs-checks-3 {an open row on its limit reads miss and does not fail the script} -setup checks_setup -body {
+    set result [lavs::open_verdict "iq" 20 {name iq max 20}]
+    list $result [lavs::write_checks] [regexp -line -inline {^\| iq \|.*$} [join $lavs::text \n]]
+} -result {miss {} {{| iq | 20.0 | at most 20.0 | binding, open | miss |}}}
+
+test lavs-checks-4 {an open row whose own figure is just past its limit fails the script} -setup checks_setup -body {
+    lavs::open_verdict "iq" 20.01 {name iq max 20}
+    lavs::write_checks
+} -result {{iq: 20.0 against at most 20.0}}
+
+test lavs-checks-5 {an open row before a binding miss: only the binding miss fails the script} \
+        -setup checks_setup -body {
+    lavs::open_verdict "iq" 6.75 {name iq max 20}
+    lavs::verdict "dip" 31 {name dip max 30}
+    lavs::write_checks
+} -result {{dip: 31.0 against at most 30.0}}
+
+test lavs-checks-6 {a binding miss before an open row: only the binding miss fails the script} \
+        -setup checks_setup -body {
+    lavs::verdict "dip" 31 {name dip max 30}
+    lavs::open_verdict "iq" 6.75 {name iq max 20}
+    lavs::write_checks
+} -result {{dip: 31.0 against at most 30.0}}
+
+test lavs-checks-7 {an open row without a limit fails} -setup checks_setup -body {
+    lavs::open_verdict "iq" 6.75 {name iq}
+} -returnCodes error -result {row iq has no limit}
+
+test lavs-checks-8 {a value that is not a number fails} -setup checks_setup -body {
+    lavs::open_verdict "iq" six {name iq max 20}
+} -returnCodes error -match glob -result {*non-numeric*}
+
 # report tables
 
 test lavs-table-1 {a row with a missing cell fails} -body {

@@ -25,14 +25,26 @@ The schematic is drawn in subcells of at most 40 devices, each one function.
 | fr_ldo_release | 5, and 4 cells | for the array of S (SM selects VM, otherwise VL): holds the gate at VSS, raises it over about 400 ns to an end level taken from a replica of S once REL rises, and pulls it to VDDC once SOFF rises |
 | fr_ldo_release_logic | 28 | the select, hold, active and off gates of one array, and its bias switch |
 | fr_ldo_release_vl, fr_ldo_release_vm | 32 each | the replica bridge, the servo amplifier that sets the end level, and the ramp amplifier with the hold and off devices on GL or GM |
-| fr_ldo_settle | 3 cells | from the three cells below, raises RDY once the loop's error has settled |
+| fr_ldo_settle | 3 cells | from the three cells below, meant to raise RDY once the loop's error has settled; RDY does not rise (below) |
 | fr_ldo_settle_bias | 16 | the enable inverter, PB and NS from NB, and the cascode gate level |
-| fr_ldo_settle_edges | 20 | the window's two edges, each a replica of M_SSF under VRAMP with a resistor offset from VCORE |
+| fr_ldo_settle_edges | 20 | the window's two edges, each a replica of M_SSF under VRAMP with a resistor offset from VCORE; both lie above the level at which the loop settles |
 | fr_ldo_settle_window | 20 | the window gate and the delay before RDY |
 
 The preset level YP comes from fixed replicas of the VM and VH arrays. It
-does not yet follow the present current of S. RDY of fr_ldo_settle has not
-been run on a bench of its own yet.
+does not yet follow the present current of S.
+
+RDY does not rise, so a sequencer must not wait for it. Both edges of the
+settling window lie above the level at which the loop settles, because
+their replicas of M_SSF under VRAMP do not sit where M_SSF settles. With D
+regulating and S off, RDY stayed low over the whole regulating range of
+VRAMP at all seven corners, at 0 and 10 mA, for the moves from VL to VM,
+from VM to VH and from VL to VH. It also stayed low through up moves with the
+bias already running. With EN rising at the start of prepare it rose only
+briefly during the approach of the moves from VM to VH, while VCORE passed
+through the window, and never once the error had settled. With VCORE forced
+inside the window RDY does rise, so the window gate works and the edges are
+at fault. These runs were made outside the project's benches; no row and no
+bench of the project reads RDY.
 
 ## Pins
 
@@ -43,12 +55,26 @@ been run on a bench of its own yet.
 | VL, VM, VH | rail pins, read by the replicas |
 | GL, GM, GH | gates of the three arrays |
 | IBN | bias current in, 20 uA from the bench until the bias block exists |
-| EN | high during a move |
+| EN | high during a move; it must rise before the gates are handed to fr_ldo (below) |
 | DH | high when D is the VH array, low for the VM array |
 | SM | high when S is the VM array, low for the VL array |
 | PRE, PSET | precharge of VRAMP, preset of Y |
 | REL, SOFF | start of the release of S, and S's gate to VDDC |
-| RDY | the loop's error has settled |
+| RDY | meant to say that the loop's error has settled; it does not rise (Blocks), and a sequencer must not wait for it |
+
+EN must rise while the static gate drivers still hold S on and D off, and
+the gates of S and D may be handed to fr_ldo only once its bias currents NB
+and PB have settled, because fr_ldo drives D's gate low while its bias
+starts. A sequencer that raises EN, PRE and PSET at the start of a 100 ns
+prepare and hands the gates over at the same moment lets D and S conduct
+together. On the move from VL to VM the current back into VL then fails the
+reverse row by a wide margin at tt and ss_cold at 0 and 10 mA, and at ss_hot
+with no load, and the dip row is missed at ss_cold with no load; every move
+still lands. With EN, PRE and PSET raised well before the hand-over, while
+the static drivers still hold S on and D off, the same moves stayed well
+within the reverse row at tt, ss_hot, ff_hot and ff_cold. These runs were
+made outside the project's benches. No bench of the project has measured
+how long NB and PB take to settle.
 
 ## Benches
 
@@ -64,6 +90,9 @@ fr_comparator. It trips when VRAMP plus the follower's source-gate voltage
 12 mV plus {pause_mv}, and the ramp pauses 2 ns later. Prepare lasts 100 ns,
 the release 450 ns before SOFF, and the ramp to D resumes 500 ns after the
 pause. A move whose VCORE never comes within 130 mV of VD prints nothing.
+The bench starts from an operating point with EN, PRE and PSET high and
+fr_ldo already driving the gates of S and D, so fr_ldo's bias never starts
+during its moves, and it cannot see the order of EN given under Pins.
 
 | Figure | Meaning |
 | --- | --- |
