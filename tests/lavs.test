@@ -294,6 +294,11 @@ test lavs-checks-8 {a value that is not a number fails} -setup checks_setup -bod
     lavs::open_verdict "iq" six {name iq max 20}
 } -returnCodes error -match glob -result {*non-numeric*}
 
+test lavs-checks-9 {a check of a kind that is neither binding, stretch nor open fails} -setup checks_setup -body {
+    lavs::verdict "dip" 31 {name dip max 30} maybe
+    lavs::write_checks
+} -returnCodes error -match glob -result {*maybe*}
+
 # report tables
 
 test lavs-table-1 {a row with a missing cell fails} -body {
